@@ -1,0 +1,35 @@
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS ?=
+
+.PHONY: all venv build views test signoff check clean
+
+all: build
+
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $(PY)
+
+venv: $(PY)
+
+# GDS, LEF, CDL and Verilog of every cell into build/
+build: $(PY)
+	$(PY) -m ubmorph build $(CELLS)
+
+# copy the rebuilt LEF, CDL and Verilog over the committed views
+views: build
+	$(PY) -m ubmorph views
+
+test: $(PY)
+	$(PY) -m pytest -q
+
+signoff: build
+	signoff run signoff/ubmorph.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+Design review findings
+======================
+
+The plan was reviewed once, before any design work, and the findings are listed in the design review of the architecture. The architecture already carries each fix. This table holds every finding with the fix we made, the test or run that covers it and where it stands in the project. The status is that of the first build step, in which the rule table, the generator and its writers build fa_cx_1, tap_1 and the fill cells in ubm_sh and take them through layout sign-off in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-1
+     - pdngen draws followpins from every row. A ubm_dh row is VGND, VPWR, VGND, so at y = 5.44, 16.32 and so on a VPWR rail is drawn over a VGND rail and the routed block fails LVS.
+     - high
+     - flow.tcl takes the met1 followpins from the unithd rows alone (or draws met1 straps at a pitch of 5.44 um) and stops before placement when a VPWR and a VGND met1 shape overlap.
+     - signoff's routed check on the block, and a flow test in which a floorplan with a planted overlap must stop.
+     - Not built yet. flow.tcl and the routed block come with build step 3.
+   * - DR-2
+     - The two halves of a ubm_dh cell were compacted as two graphs that shared only the outline. A feedthrough (H or H') or a tall p finger across the middle rail then gets two x positions, which opens the net or shorts gates.
+     - high
+     - Each cell is compacted as one constraint graph. A shape that crosses the middle is a single node, and facing shapes of the two halves that come within a rule's reach are joined by x arcs.
+     - drc and lvs of every ubm_dh cell, and a compactor unit test with a feedthrough and a facing poly pair.
+     - Not built yet. The double-height compactor work comes with the double-height step.
+   * - DR-3
+     - The characteriser measured leakage at gmin 1e-15, while signoff re-simulates at the ngspice default of 1e-12 S, which adds 3.2 pW per junction at 1.8 V. The kit's fa_1 leaks 1.6 pW with all inputs high, so the two results would be a factor of 5 apart and the arcs check would fail at tt.
+     - high
+     - The [spice] options of signoff/ubmorph.toml set gmin=1e-15 and abstol=1e-15. The characteriser and our benches read that line instead of setting their own.
+     - signoff's arcs check at tt_025C_1v80 (leakage within 1.35), and a unit test that the characteriser's deck carries the options of the configuration.
+     - Fix in place. Not built yet: the unit test and the arcs run come with characterisation in build step 4.
+   * - DR-4
+     - At ss_100C_1v60 the 7 by 7 tables take about 114 core-seconds for fa_cx_1 and about 330 for dfsr_1, twice the earlier budget. With signoff's own 114 ngspice sessions, CI on 2 cores needed at least 47 min before install and tests.
+     - high
+     - Budgets are set per corner and CI on 2 cores has 50 min, with every stage time printed. Transients are sized to their grid point, bisection is bounded, and each fault names the item it must fail and rebuilds only the patched cell.
+     - The stage times that .ci/run prints, and the timing of fa_cx_1 and dfsr_1 at ss_100C_1v60 when each is first characterised.
+     - Stage times are printed from this step on. Not built yet: the ss timing of fa_cx_1 comes with build step 4 and that of dfsr_1 with build step 7.
+   * - DR-5
+     - Tap and fill sources have no devices, so the reader's check for a port with no device refused them and the first build step could not complete.
+     - high
+     - Tap and fill have a source kind of their own, with a list of taps and no devices. tap_1 has only VGND and VPWR, as the kit's rail-tied tap does.
+     - tests/test_source.py (tap and fill accepted, a logic cell whose signal port reaches no device refused, with the case tests/cases/bad_port_no_device.toml), and signoff's drc and abutment checks on ubm_sh__tap_1 and the four fill cells.
+     - Covered now.
+   * - DR-6
+     - The planted poly-to-contact fault is caught only if the rule table holds 0.050 um. Magic's licon.11a is 0.050 um under areaid.standardc and the KLayout deck has no such rule, so a table value of 0.055 patched down to 0.050 would still pass drc and the fault would be missed.
+     - medium
+     - The rule table holds licon.11a = 0.050 um, with a note that only Magic's full rules check it. The fault patch lowers the compactor's constraint to 0.045 um.
+     - The [[fault]] run, which must fail drc on Magic's licon.11a, and tests/test_faults.py, which applies the patch to a copy and shows that a contact in fa_cx_1 has moved.
+     - Covered now.
+   * - DR-7
+     - The target of half the single-height width cannot be met. One gate column needs 0.94 um (3 sites) and the n rows gain no height, so stacks and longer L cost width. Full-adder cells need about 9 sites against a target of 8.
+     - medium
+     - Each cell gets a least double-height width from its column count and must come within a site of it. A cell is never wider than its ubm_sh cell unless ubmorph prints the chain of rules that makes it so.
+     - reports/retarget.md, and a retargeter unit test in which a cell comes out wider and the reason is printed.
+     - Not built yet. Retargeting comes with the double-height step.
+   * - DR-8
+     - The accumulator as first described left a tie_1, an xox2_1 and some fill sizes and taps without an instance, so signoff's routed check that the block uses every row cell would fail.
+     - medium
+     - Every row cell has an instance in each template. flow.tcl places one of each fill size and both taps as fixed instances, and stops with an error that names any library cell left unused.
+     - signoff's routed check, and a test of the unused-cell error on a netlist that lacks one cell.
+     - Not built yet. flow.tcl and the first routed block come with build step 3, and the accumulator with build step 8.
+   * - DR-9
+     - The first-pass DRC-clean rate was counted over both templates and asked for "no change to the source", which report.json cannot show. 3 misses among 14 retargets would read 89% instead of 79%, and the misses would drop out of the report once fixed.
+     - medium
+     - The rate is taken over the ubm_dh retargets only, from the drc items of the current run. Each miss stays listed in reports/retarget.md together with the change that cleared it.
+     - A unit test of the rate on a report with unequal pass and fail counts, and one hand count on a real run.
+     - Not built yet. The first-pass report comes with the double-height step.
+   * - DR-10
+     - The H' cut as first planned leaves a dangling net. The source reader refuses the patched file, the fault's build stops and the fault is never caught.
+     - medium
+     - The cut splits H' between its pull-up and pull-down drivers. Each piece keeps a diffusion terminal, so the reader accepts the patched source.
+     - The [[fault]] run, which must fail logic:ubm_sh__fa_cx_1, and a unit test that the reader accepts the patched source.
+     - Not built yet. The H' fault comes with the studies step.
+
+Finding not taken
+-----------------
+
+All three reviewers pointed out that a ubm_sh fill cell holds only the rails, wells and implants of the template, and so is equal to the kit's fill cell in diffusion, poly and metal. We left this as it is.
+
+The fill geometry is fixed by the template, which must match the kit's for abutment, and our generator draws it from the rule table like every other cell. signoff's original check does not compare cells that have no device and states this in its report, as a probe run with a rails-only fill showed. We do not add shapes to a cell only to make it differ from the kit's.

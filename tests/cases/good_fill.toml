@@ -1,0 +1,4 @@
+kind = "fill"
+about = "filler"
+sites = 1
+ports = ["VGND", "VPWR", "VNB", "VPB"]

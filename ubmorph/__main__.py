@@ -1,0 +1,5 @@
+import sys
+
+from ubmorph.cli import main
+
+sys.exit(main())

@@ -1,0 +1,81 @@
+import argparse
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from ubmorph.layout.cell import LIBRARY, build_layout
+from ubmorph.rules import load_rules
+from ubmorph.source import ROOT, SourceError, load_source
+from ubmorph.writers.cdl import write_cdl
+from ubmorph.writers.gds import write_gds
+from ubmorph.writers.lef import write_lef
+from ubmorph.writers.verilog import write_verilog
+
+VIEWS = ("lef", "cdl", "verilog")
+SUFFIX = {"lef": ".lef", "cdl": ".cdl", "verilog": ".v"}
+
+
+def sources(names):
+    folder = ROOT / "cells"
+    if names:
+        return [folder / f"{name}.toml" for name in names]
+    return sorted(folder.glob("*.toml"))
+
+
+def build(arguments):
+    rules = load_rules()
+    out = Path(arguments.out)
+    for view in ("gds", *VIEWS):
+        (out / view).mkdir(parents=True, exist_ok=True)
+    for path in sources(arguments.cells):
+        cell = load_source(path, rules)
+        for template in arguments.templates:
+            start = time.perf_counter()
+            layout = build_layout(cell, rules, template)
+            write_gds(layout, rules, out / "gds" / f"{layout.name}.gds")
+            write_lef(layout, cell, layout.template["site"], out / "lef" / f"{layout.name}.lef")
+            write_cdl(cell, LIBRARY[template], template, out / "cdl" / f"{layout.name}.cdl")
+            write_verilog(cell, LIBRARY[template], out / "verilog" / f"{layout.name}.v")
+            seconds = time.perf_counter() - start
+            report = layout.report
+            print(f"{layout.name:24s} width {report['width']:6.2f} um  area {report['area']:7.2f} um2  "
+                  f"transistors {report['transistors']:3d}  met1 trunks {report['met1_trunks']:2d} "
+                  f"({report['met1_um']:.2f} um)  vias {report['vias']:3d}  built in {seconds:.2f} s")
+            if arguments.explain and report["critical"]:
+                print("  critical path:")
+                for line in report["critical"]:
+                    print("    " + line)
+
+
+def views(arguments):
+    out = Path(arguments.out)
+    for view in VIEWS:
+        for built in sorted((out / view).glob(f"*{SUFFIX[view]}")):
+            shutil.copyfile(built, ROOT / view / built.name)
+            print(f"{view}/{built.name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ubmorph")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="build cells and their views into the build folder")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--templates", nargs="+", default=["sh"], choices=sorted(LIBRARY))
+    command.add_argument("--out", default=str(ROOT / "build"))
+    command.add_argument("--explain", action="store_true", help="print the critical path of each width")
+    command.set_defaults(run=build)
+    command = commands.add_parser("views", help="copy built LEF, CDL and Verilog into the committed folders")
+    command.add_argument("--out", default=str(ROOT / "build"))
+    command.set_defaults(run=views)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except SourceError as error:
+        print(f"ubmorph: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,588 @@
+import math
+from dataclasses import dataclass, field
+
+from ubmorph.layout.compact import CompactionError, Graph, Shape, round_up
+from ubmorph.layout.place import place
+from ubmorph.layout.route import Channel, Terminal, Wire
+from ubmorph.source import SUPPLIES
+
+LIBRARY = {"sh": "ubm_sh", "dh": "ubm_dh"}
+
+
+@dataclass
+class Layout:
+    name: str
+    template: dict
+    width: float
+    height: float
+    shapes: list                      # compacted Shapes
+    fixed: list                       # (layer, x0, y0, x1, y1) drawn after compaction
+    pins: dict                        # port -> list of (layer, x0, y0, x1, y1)
+    labels: list                      # (layer, text, x, y)
+    report: dict = field(default_factory=dict)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+class Builder:
+    """Turns one cell source into compacted geometry for one template."""
+
+    def __init__(self, cell, rules, template="sh"):
+        self.cell = cell
+        self.rules = rules
+        self.key = template
+        self.library = LIBRARY[template]
+        self.template = rules.template(self.library)
+        self.name = f"{self.library}__{cell.name}"
+        self.rule = rules.value
+        self.graph = Graph(rules.grid)
+        self.count = 0
+        half = self.template["halves"][0]
+        self.ndiff_edge = half["ndiff_edge"]
+        self.pdiff_edge = half["pdiff_edge"]
+        rail_half = self.template["rail_li1"] / 2
+        self.li_low = rail_half + self.rule("li.3")
+        self.li_high = self.template["height"] - rail_half - self.rule("li.3")
+
+    def shape(self, stem, layer, net, y0, y1, span, pieces=None):
+        self.count += 1
+        shape = Shape(f"{stem}#{self.count}", layer, net, snap(y0), snap(y1), span, pieces or [])
+        return self.graph.add(shape)
+
+    # CONTACT STACKS
+    def stack(self, row, net, width):
+        """licon rows of a diffusion contact, packed towards the row's rail."""
+        size = self.rule("licon.1")
+        space = self.rule("licon.2")
+        enclosure = self.rule("licon.5a")
+        lift = self.rule("li.5")
+        signal = net not in SUPPLIES
+        if row == "n":
+            low = self.ndiff_edge + enclosure
+            if signal:
+                low = max(low, self.li_low + lift)
+            high = self.ndiff_edge + width - enclosure
+        else:
+            high = self.pdiff_edge - enclosure
+            if signal:
+                high = min(high, self.li_high - lift)
+            low = self.pdiff_edge - width + enclosure
+        count = math.floor(round((high - low + space) / (size + space), 6))
+        if count < 1:
+            raise CompactionError(f"{self.name}: a {width} um {row} device has no room for a contact")
+        if row == "n":
+            return [(snap(low + k * (size + space)), snap(low + k * (size + space) + size)) for k in range(count)]
+        return [(snap(high - k * (size + space) - size), snap(high - k * (size + space))) for k in reversed(range(count))]
+
+    def strip(self, row, net, pieces):
+        lift = self.rule("li.5")
+        low, high = pieces[0][0] - lift, pieces[-1][1] + lift
+        if net in SUPPLIES:
+            if row == "n":
+                low = 0.0
+            else:
+                high = self.template["height"]
+        return snap(low), snap(high)
+
+    def pad_window(self, slot_index, rows):
+        """Where a poly contact centre may sit in the channel of a gate column."""
+        half = self.rule("licon.1") / 2
+        low = -1.0
+        high = 99.0
+        for number in (slot_index - 1, slot_index, slot_index + 1):
+            for row, height in self.diffusion_height.get(number, {}).items():
+                if row == "n":
+                    low = max(low, self.ndiff_edge + height + self.rule("licon.14") + half)
+                else:
+                    high = min(high, self.pdiff_edge - height - self.rule("licon.9") - half)
+        return snap(low), snap(high)
+
+    # BUILD
+    def build(self):
+        cell = self.cell
+        placement = place(cell, self.key)
+        self.placement = placement
+        slots = placement.slots
+
+        # diffusion height per slot and row
+        self.diffusion_height = {}
+        for number, slot in enumerate(slots):
+            if slot.kind == "gate":
+                for row, transistor in slot.rows.items():
+                    self.diffusion_height.setdefault(number, {})[row] = transistor.w
+        for number, slot in enumerate(slots):
+            if slot.kind != "gate":
+                for row in ("n", "p"):
+                    around = [self.diffusion_height.get(n, {}).get(row) for n in (number - 1, number + 1)]
+                    around = [value for value in around if value]
+                    if around and (slot.kind == "contact" or row in slot.through):
+                        self.diffusion_height.setdefault(number, {})[row] = max(around)
+
+        # terminals
+        terminals = []
+        contacts = {}
+        for number, slot in enumerate(slots):
+            if slot.kind == "contact":
+                for row, net in slot.rows.items():
+                    if number > 0 and slots[number - 1].kind == "gap" and row in slots[number - 1].through:
+                        continue
+                    height = self.diffusion_height[number][row]
+                    pieces = self.stack(row, net, height)
+                    low, high = self.strip(row, net, pieces)
+                    contacts[(number, row)] = (net, pieces, low, high)
+                    terminals.append(Terminal(net, number, row, low, high))
+            elif slot.kind == "gate":
+                nets = {row: transistor.gate for row, transistor in slot.rows.items()}
+                low, high = self.pad_window(number, nets)
+                if nets["n"] == nets["p"]:
+                    terminals.append(Terminal(nets["n"], number, "g", low, high, ("n", "p")))
+                else:
+                    for row in ("n", "p"):
+                        terminals.append(Terminal(nets[row], number, "g", low, high, (row,)))
+
+        # nets needing a trunk
+        by_net = {}
+        for terminal in terminals:
+            by_net.setdefault(terminal.net, []).append(terminal)
+        wires = []
+        fixed = []
+        for net, group in sorted(by_net.items()):
+            if net in SUPPLIES:
+                fixed.extend(group)
+            elif len(group) == 1:
+                terminal = group[0]
+                if terminal.side == "g":
+                    y = snap((terminal.low + terminal.high) / 2)
+                    half = self.rule("li.1") / 2
+                    terminal = Terminal(net, terminal.slot, "g", y - half, y + half, terminal.gate_rows)
+                fixed.append(terminal)
+            else:
+                wires.append(Wire(net, net, group))
+
+        channel = Channel(self.template["tracks"], self.rule("li.3"),
+                          2 * (self.rule("ct.1") / 2 + self.rule("m1.4")) + self.rule("m1.2"),
+                          self.rule("li.1") / 2, self.li_low, self.li_high, 0.35,
+                          self.rule("licon.1") / 2 + self.rule("li.5"))
+        free = [number for number, slot in enumerate(slots) if slot.kind == "gap" and not slot.through]
+        routing = channel.route(wires, fixed, free)
+        self.routing = routing
+        self.channel = channel
+        self.contacts = contacts
+        self.draw(slots, routing)
+        return self.finish()
+
+    def draw(self, slots, routing):
+        graph = self.graph
+        rule = self.rule
+        licon = rule("licon.1")
+        tracks = routing.tracks
+        half = rule("li.1") / 2
+
+        # li1 reach of each terminal after routing
+        reach = {}
+        gate_pads = {}
+        for wire in routing.wires:
+            y = tracks[wire.track]
+            for terminal in wire.terminals:
+                low, high = self.channel.branch(terminal, y)
+                key = (terminal.slot, terminal.side, terminal.gate_rows)
+                old = reach.get(key)
+                reach[key] = (min(low, old[0]), max(high, old[1])) if old else (low, high)
+                if terminal.side == "g":
+                    gate_pads.setdefault(key, []).append(self.channel.pad_y(terminal, y))
+        for terminal in routing.fixed:
+            if terminal.side == "g":
+                key = (terminal.slot, terminal.side, terminal.gate_rows)
+                reach[key] = (terminal.low, terminal.high)
+                gate_pads[key] = [snap((terminal.low + terminal.high) / 2)]
+
+        self.anchor = {}
+        self.licons = {}
+        self.li1 = {}
+        self.pin_shapes = {}
+        self.polys = {}
+        self.jogs = {}
+
+        # DIFFUSION CONTACTS
+        for (number, row), (net, pieces, low, high) in sorted(self.contacts.items()):
+            contact = self.shape(f"licon_{row}{number}", "licon", net, pieces[0][0], pieces[-1][1], (number, number), pieces)
+            graph.width(contact, licon, "licon.1", exact=True)
+            key = (number, row, ())
+            reach_low, reach_high = reach.get(key, (low, high))
+            strip = self.shape(f"li_{row}{number}", "li1", net, min(low, reach_low), max(high, reach_high), (number, number))
+            graph.tie(contact.left, strip.left, 0, "li.5", "strip on contacts")
+            graph.tie(contact.right, strip.right, 0, "li.5", "strip on contacts")
+            self.licons[(number, row)] = contact
+            self.li1[key] = strip
+            self.pin_shapes.setdefault(net, []).append(strip)
+
+        for (number, row), contact in self.licons.items():
+            if row == "p" and (number, "n") in self.licons:
+                graph.tie(self.licons[(number, "n")].left, contact.left, 0, "licon.1", "contact column in line")
+
+        # GATES
+        endcap = rule("poly.8")
+        for number, slot in enumerate(slots):
+            if slot.kind != "gate":
+                continue
+            transistors = slot.rows
+            length = transistors["n"].l
+            shared = transistors["n"].gate == transistors["p"].gate
+            n_top = self.ndiff_edge + transistors["n"].w
+            p_bottom = self.pdiff_edge - transistors["p"].w
+            if shared:
+                key = (number, "g", ("n", "p"))
+                pads = gate_pads[key]
+                poly = self.shape(f"poly{number}", "poly", transistors["n"].gate,
+                                  self.ndiff_edge - endcap, self.pdiff_edge + endcap, (number, number))
+                graph.width(poly, length, "poly.1a", exact=True)
+                parts = {"n": poly, "p": poly}
+                self.pad(number, poly, transistors["n"].gate, key, pads, reach)
+            else:
+                parts = {}
+                for row in ("n", "p"):
+                    key = (number, "g", (row,))
+                    pads = gate_pads[key]
+                    pad_half = licon / 2 + rule("licon.8a")
+                    if row == "n":
+                        y0, y1 = self.ndiff_edge - endcap, max(max(pads) + pad_half, n_top + endcap)
+                    else:
+                        y0, y1 = min(min(pads) - pad_half, p_bottom - endcap), self.pdiff_edge + endcap
+                    poly = self.shape(f"poly{row}{number}", "poly", transistors[row].gate, y0, y1, (number, number))
+                    graph.width(poly, length, "poly.1a", exact=True)
+                    parts[row] = poly
+                    self.pad(number, poly, transistors[row].gate, key, pads, reach)
+                graph.tie(parts["n"].left, parts["p"].left, 0, "poly.1a", "split gate in line")
+            self.polys[number] = parts
+
+            # contact to gate, both sides, each row
+            for row in ("n", "p"):
+                for neighbour in (number - 1, number + 1):
+                    contact = self.licons.get((neighbour, row))
+                    if contact is None:
+                        continue
+                    if neighbour < number:
+                        graph.space(contact, parts[row], rule("licon.11a"), "licon.11a")
+                    else:
+                        graph.space(parts[row], contact, rule("licon.11a"), "licon.11a")
+
+        # DOGLEGS
+        for (net, column), (low, high) in sorted(routing.jogs.items()):
+            jog = self.shape(f"jog{column}", "li1", net, low, high, (column, column))
+            graph.width(jog, rule("li.1"), "li.1", exact=True)
+            self.li1[(column, "j", ())] = jog
+
+        # DIFFUSION
+        for row, runs in self.placement.runs.items():
+            for index, (first, last) in enumerate(runs):
+                contacts = [self.licons[(n, row)] for n in range(first, last + 1) if (n, row) in self.licons]
+                gates = [self.polys[n][row] for n in range(first, last + 1) if n in self.polys]
+                if not gates:
+                    continue
+                heights = [self.diffusion_height[n][row] for n in range(first, last + 1) if n in self.polys]
+                self.diffusion(row, index, first, last, contacts, gates, heights)
+
+        # TRUNKS
+        met1 = 0.0
+        for wire in routing.wires:
+            y = tracks[wire.track]
+            ends = [self.li1[(t.slot, t.side, tuple(t.gate_rows))] for t in wire.terminals]
+            ends.sort(key=lambda shape: shape.span[0])
+            first, last = wire.span
+            if wire.layer == "li1":
+                trunk = self.shape(f"trunk_{wire.name}", "li1", wire.net, y - half, y + half, (first, last))
+                graph.tie(ends[0].left, trunk.left, 0, "li.1", f"trunk {wire.name} starts on its branch")
+                graph.tie(ends[-1].right, trunk.right, 0, "li.1", f"trunk {wire.name} ends on its branch")
+                self.pin_shapes.setdefault(wire.net, []).append(trunk)
+            else:
+                pads = []
+                for terminal in (terminal for name, terminal in routing.vias if name == wire.name):
+                    end = self.li1[(terminal.slot, terminal.side, tuple(terminal.gate_rows))]
+                    via = self.shape(f"mcon_{wire.name}", "mcon", wire.net, y - licon / 2, y + licon / 2, end.span)
+                    graph.width(via, rule("ct.1"), "ct.1", exact=True)
+                    graph.tie(end.left, via.left, 0, "ct.1", "via on its branch")
+                    pad = self.shape(f"m1pad_{wire.name}", "met1", wire.net, y - licon / 2 - rule("m1.4"),
+                                     y + licon / 2 + rule("m1.4"), end.span)
+                    graph.enclose(pad, via, rule("m1.5"), "m1.5")
+                    graph.tie(pad.left, via.left, rule("m1.5"), "m1.5", "via pad")
+                    pads.append(pad)
+                trunk = self.shape(f"m1_{wire.name}", "met1", wire.net, y - rule("m1.1") / 2, y + rule("m1.1") / 2,
+                                   (first, last))
+                graph.tie(pads[0].left, trunk.left, 0, "m1.1", f"trunk {wire.name} starts on its via")
+                graph.tie(pads[-1].right, trunk.right, 0, "m1.1", f"trunk {wire.name} ends on its via")
+                self.met1_trunks = getattr(self, "met1_trunks", []) + [(wire, trunk, pads)]
+
+        self.spacing()
+
+    def pad(self, number, poly, net, key, pads, reach):
+        graph = self.graph
+        rule = self.rule
+        licon = rule("licon.1")
+        pad_y = min(pads)
+        top_y = max(pads)
+        poly_pad = self.shape(f"polypad{number}", "poly", net, pad_y - licon / 2 - rule("licon.8a"),
+                              top_y + licon / 2 + rule("licon.8a"), (number, number))
+        contact = self.shape(f"pc{number}", "licon", net, pad_y - licon / 2, top_y + licon / 2, (number, number),
+                             [(snap(y - licon / 2), snap(y + licon / 2)) for y in sorted(set(pads))])
+        graph.width(contact, licon, "licon.1", exact=True)
+        graph.tie(poly_pad.left, contact.left, rule("licon.8"), "licon.8", "poly pad")
+        graph.tie(contact.right, poly_pad.right, rule("licon.8"), "licon.8", "poly pad")
+        graph.tie(poly.left, poly_pad.left, -round((licon + 2 * rule("licon.8") - (self.poly_length(poly))) / 2, 4),
+                  "licon.8", "pad centred on gate")
+        reach_low, reach_high = reach[key]
+        lift = rule("li.5")
+        low = min(reach_low, pad_y - licon / 2 - lift)
+        high = max(reach_high, top_y + licon / 2 + lift)
+        li = self.shape(f"li_g{number}", "li1", net, low, high, (number, number))
+        # the li1 pad takes its li.5 overhang in y, so that it stays one contact wide beside the strips
+        graph.tie(li.left, contact.left, 0, "li.5", "li1 over poly contact")
+        graph.tie(contact.right, li.right, 0, "li.5", "li1 over poly contact")
+        npc = self.shape(f"npc{number}", "npc", net, pad_y - licon / 2 - rule("npc.enclosure"),
+                         top_y + licon / 2 + rule("npc.enclosure"), (number, number))
+        graph.tie(npc.left, contact.left, rule("npc.enclosure"), "npc.enclosure", "npc over poly contact")
+        graph.tie(contact.right, npc.right, rule("npc.enclosure"), "npc.enclosure", "npc over poly contact")
+        self.li1[key] = li
+        self.pin_shapes.setdefault(net, []).append(li)
+
+    def poly_length(self, poly):
+        for arc in self.graph.arcs:
+            if arc.tail == poly.left and arc.head == poly.right:
+                return arc.distance
+        raise CompactionError(f"{poly.name} has no length")
+
+    def diffusion(self, row, index, first, last, contacts, gates, heights):
+        graph = self.graph
+        rule = self.rule
+        height = max(heights)
+        if row == "n":
+            y0, y1 = self.ndiff_edge, self.ndiff_edge + height
+        else:
+            y0, y1 = self.pdiff_edge - height, self.pdiff_edge
+        diff = self.shape(f"diff_{row}{index}", "diff", f"run_{row}{index}", y0, y1, (first, last))
+        graph.arc(diff.left, diff.right, rule("difftap.1"), "difftap.1", "diffusion width")
+        edge = contacts[0] if contacts[0].span[0] <= gates[0].span[0] else None
+        if edge is not None:
+            graph.tie(diff.left, edge.left, rule("licon.5c"), "licon.5c", "diffusion past end contact")
+        graph.arc(diff.left, gates[0].left, rule("poly.7"), "poly.7", "diffusion past gate")
+        edge = contacts[-1] if contacts[-1].span[1] >= gates[-1].span[1] else None
+        if edge is not None:
+            graph.tie(edge.right, diff.right, rule("licon.5c"), "licon.5c", "diffusion past end contact")
+        graph.arc(gates[-1].right, diff.right, rule("poly.7"), "poly.7", "diffusion past gate")
+        for contact in contacts:
+            graph.enclose(diff, contact, rule("licon.5a"), "licon.5a")
+        if len(set(heights)) > 1:
+            raise CompactionError(f"{self.name}: row {row} run {index} mixes widths {sorted(set(heights))}; "
+                                  "split it with a diffusion break")
+
+    # SPACING
+    def spacing(self):
+        rule = self.rule
+        pairs = {
+            ("diff", "diff"): ("difftap.3", rule("difftap.3")),
+            ("poly", "poly"): ("poly.2", rule("poly.2")),
+            ("licon", "licon"): ("licon.2", rule("licon.2")),
+            ("li1", "li1"): ("li.3", rule("li.3")),
+            ("mcon", "mcon"): ("ct.2", rule("ct.2")),
+            ("met1", "met1"): ("m1.2", rule("m1.2")),
+            ("npc", "npc"): ("npc.1", rule("npc.1")),
+        }
+        shapes = list(self.graph.shapes.values())
+        by_layer = {}
+        for shape in shapes:
+            by_layer.setdefault(shape.layer, []).append(shape)
+        for (layer_a, layer_b), (name, distance) in pairs.items():
+            group = by_layer.get(layer_a, [])
+            for first in group:
+                for second in group:
+                    if first is second:
+                        continue
+                    gap = max(first.y0, second.y0) - min(first.y1, second.y1)
+                    if gap >= distance - 1e-9:
+                        continue
+                    if first.span[1] < second.span[0]:
+                        if layer_a == "npc" and gap < 0:
+                            # overlapping npc squares of neighbouring pads merge into one strip
+                            continue
+                        self.graph.space(first, second, distance, name)
+                    elif second.span[1] < first.span[0]:
+                        continue
+                    elif first.net != second.net and first.name < second.name:
+                        raise CompactionError(f"{self.name}: {first.name} ({first.net}) and {second.name} "
+                                              f"({second.net}) share a column on {layer_a} within {distance} um")
+
+        # poly contact and poly pad against diffusion of other columns
+        for pad in by_layer.get("licon", []):
+            if not pad.name.startswith("pc"):
+                continue
+            for diff in by_layer.get("diff", []):
+                limit = rule("licon.9") if diff.name.startswith("diff_p") else rule("licon.14")
+                gap = max(pad.y0, diff.y0) - min(pad.y1, diff.y1)
+                if gap >= limit - 1e-9:
+                    continue
+                if pad.span[1] < diff.span[0]:
+                    self.graph.space(pad, diff, limit, "licon.14")
+                elif diff.span[1] < pad.span[0]:
+                    self.graph.space(diff, pad, limit, "licon.14")
+                else:
+                    raise CompactionError(f"{self.name}: {pad.name} sits {gap:.3f} um from {diff.name}")
+
+    def finish(self):
+        graph = self.graph
+        rule = self.rule
+        margins = {"diff": rule("difftap.3") / 2, "poly": rule("poly.2") / 2, "licon": rule("licon.2") / 2,
+                   "li1": rule("li.3") / 2, "mcon": rule("ct.2") / 2, "met1": rule("m1.2") / 2,
+                   "npc": rule("npc.1") / 2}
+        for shape in graph.shapes.values():
+            margin = math.ceil(round(margins[shape.layer] / self.rules.grid, 6)) * self.rules.grid
+            graph.arc("LEFT", shape.left, round(margin, 4), "boundary", f"{shape.layer} half spacing to the cell edge")
+            graph.arc(shape.right, "RIGHT", round(margin, 4), "boundary", f"{shape.layer} half spacing to the cell edge")
+        raw = graph.solve()
+        site = self.template["site_width"]
+        width = round_up(raw, site)
+        return raw, width
+
+
+# TEMPLATE AND VIEWS
+def npc_clusters(shapes, spacing):
+    """Poly-contact npc squares closer than npc spacing are drawn as their common bounding box."""
+    boxes = [[shape.x0, shape.y0, shape.x1, shape.y1] for shape in shapes if shape.layer == "npc"]
+    merged = True
+    while merged:
+        merged = False
+        for first in range(len(boxes)):
+            for second in range(first + 1, len(boxes)):
+                a, b = boxes[first], boxes[second]
+                gap_x = max(a[0], b[0]) - min(a[2], b[2])
+                gap_y = max(a[1], b[1]) - min(a[3], b[3])
+                if gap_x < spacing - 1e-9 and gap_y < spacing - 1e-9:
+                    boxes[first] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
+                    del boxes[second]
+                    merged = True
+                    break
+            if merged:
+                break
+    return boxes
+
+
+def build_layout(cell, rules, template="sh"):
+    if cell.kind != "logic":
+        return build_spacer(cell, rules, template)
+    builder = Builder(cell, rules, template)
+    raw, width = builder.build()
+    tpl = builder.template
+    shapes = list(builder.graph.shapes.values())
+    fixed = template_shapes(tpl, width, rules)
+    for box in npc_clusters(shapes, rules.value("npc.1")):
+        for shape in shapes:
+            if shape.layer != "diff":
+                continue
+            if shape.x1 <= box[0] or shape.x0 >= box[2]:
+                continue
+            gap = max(box[1], shape.y0) - min(box[3], shape.y1)
+            if gap < rules.value("npc.gate") - 1e-9:
+                raise CompactionError(f"{builder.name}: npc over the poly contacts comes {gap:.3f} um from a gate")
+        fixed.append(("npc", *box))
+
+    pins = {}
+    labels = []
+    for port in cell.inputs + cell.outputs:
+        candidates = [shape for shape in builder.pin_shapes.get(port, []) if shape.layer == "li1"]
+        if not candidates:
+            raise CompactionError(f"{builder.name}: port {port} has no li1 shape for its pin")
+        best = max(candidates, key=lambda shape: ((shape.x1 - shape.x0) * (shape.y1 - shape.y0), -shape.x0))
+        pins[port] = [("li1", best.x0, best.y0, best.x1, best.y1)]
+        labels.append(("li1", port, snap((best.x0 + best.x1) / 2), snap((best.y0 + best.y1) / 2)))
+    supply_pins(tpl, width, pins, labels)
+    met1 = sum(shape.x1 - shape.x0 for shape in shapes if shape.layer == "met1" and shape.name.startswith("m1_"))
+    report = {
+        "raw_width": raw,
+        "width": width,
+        "height": tpl["height"],
+        "area": round(width * tpl["height"], 4),
+        "transistors": sum(len(d.expanded(template)) * d.sizes[template].nf for d in cell.devices),
+        "met1_trunks": sum(1 for wire in builder.routing.wires if wire.layer == "met1"),
+        "li1_trunks": sum(1 for wire in builder.routing.wires if wire.layer == "li1"),
+        "met1_um": round(met1, 3),
+        "vias": sum(1 for shape in shapes if shape.layer == "mcon"),
+        "doglegs": builder.routing.doglegs,
+        "critical": builder.graph.explain(),
+    }
+    return Layout(builder.name, tpl, width, tpl["height"], shapes, fixed, pins, labels, report)
+
+
+def template_shapes(tpl, width, rules):
+    margin = tpl["well_margin"]
+    fixed = []
+    for y0, y1 in tpl["nwell"]:
+        fixed.append(("nwell", -margin, y0, width + margin, y1))
+    for layer in ("nsdm", "psdm", "hvtp", "areaid"):
+        for y0, y1 in tpl[layer]:
+            fixed.append(("areaid_sc" if layer == "areaid" else layer, 0.0, y0, width, y1))
+    mcon = rules.value("ct.1")
+    site = tpl["site_width"]
+    for rail in tpl["rails"]:
+        y = rail["y"]
+        fixed.append(("met1", 0.0, y - tpl["rail_met1"] / 2, width, y + tpl["rail_met1"] / 2))
+        fixed.append(("li1", 0.0, y - tpl["rail_li1"] / 2, width, y + tpl["rail_li1"] / 2))
+        x = tpl["rail_mcon_x"]
+        while x + mcon <= width + 1e-9:
+            fixed.append(("mcon", snap(x), y - mcon / 2, snap(x + mcon), y + mcon / 2))
+            x += site
+    fixed.append(("boundary", 0.0, 0.0, width, tpl["height"]))
+    return fixed
+
+
+def supply_pins(tpl, width, pins, labels, body=True):
+    for rail in tpl["rails"]:
+        y = rail["y"]
+        box = ("met1", 0.0, y - tpl["rail_met1"] / 2, width, y + tpl["rail_met1"] / 2)
+        pins.setdefault(rail["net"], []).append(box)
+        if not any(label[1] == rail["net"] for label in labels):
+            labels.append(("met1", rail["net"], snap(min(0.23, width / 2)), y))
+    if body:
+        for net, y in tpl["body_labels"].items():
+            layer = "pwell" if net == "VNB" else "nwell"
+            labels.append((layer, net, snap(min(0.23, width / 2)), y))
+
+
+def build_spacer(cell, rules, template):
+    library = LIBRARY[template]
+    tpl = rules.template(library)
+    name = f"{library}__{cell.name}"
+    width = round(cell.sites * tpl["site_width"], 4)
+    fixed = template_shapes(tpl, width, rules)
+    pins, labels = {}, []
+    supply_pins(tpl, width, pins, labels, body=cell.kind == "fill")
+    if cell.kind == "tap":
+        taps = rules.table["tap"][library]
+        fixed = [shape for shape in fixed if shape[0] not in ("nsdm", "psdm")]
+        for layer in ("nsdm", "psdm"):
+            for y0, y1 in taps[layer]:
+                fixed.append((layer, 0.0, y0, width, y1))
+        for entry in cell.taps:
+            fixed.extend(tap_shapes(taps[entry["type"]], width, rules))
+    report = {"raw_width": width, "width": width, "height": tpl["height"],
+              "area": round(width * tpl["height"], 4), "transistors": 0, "met1_trunks": 0,
+              "li1_trunks": 0, "met1_um": 0.0, "vias": 0, "doglegs": [], "critical": []}
+    return Layout(name, tpl, width, tpl["height"], [], fixed, pins, labels, report)
+
+
+def tap_shapes(tap, width, rules):
+    """Tap diffusion one licon wide, its contacts centred between the licon.7 margins, li1 to the rail."""
+    licon = rules.value("licon.1")
+    space = rules.value("licon.2")
+    margin = rules.value("licon.7")
+    x0 = snap((width - licon) / 2)
+    x1 = snap(x0 + licon)
+    low, high = tap["diff"]
+    count = math.floor(round((high - low - 2 * margin + space) / (licon + space), 6))
+    stack = count * licon + (count - 1) * space
+    start = snap(low + (high - low - stack) / 2)
+    shapes = [("tap", x0, low, x1, high)]
+    for k in range(count):
+        y = snap(start + k * (licon + space))
+        shapes.append(("licon", x0, y, x1, snap(y + licon)))
+    shapes.append(("li1", x0, tap["li1"][0], x1, tap["li1"][1]))
+    return shapes

@@ -1,0 +1,140 @@
+import math
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+LEFT = "LEFT"
+RIGHT = "RIGHT"
+
+
+class CompactionError(Exception):
+    pass
+
+
+@dataclass
+class Shape:
+    """A rectangle whose y extent is fixed and whose x edges are graph nodes."""
+    name: str
+    layer: str
+    net: str | None
+    y0: float
+    y1: float
+    span: tuple                      # (first, last) column the shape belongs to, for ordering
+    pieces: list = field(default_factory=list)   # y ranges drawn inside the shape (contact stacks)
+    x0: float = 0.0
+    x1: float = 0.0
+
+    @property
+    def left(self):
+        return self.name + ".l"
+
+    @property
+    def right(self):
+        return self.name + ".r"
+
+
+@dataclass
+class Arc:
+    tail: str
+    head: str
+    distance: float
+    rule: str
+    about: str
+
+
+class Graph:
+    """One x-constraint graph per cell: an arc tail -> head of distance d means x(head) >= x(tail) + d."""
+
+    def __init__(self, grid):
+        self.grid = grid
+        self.shapes = {}
+        self.arcs = []
+
+    def add(self, shape):
+        if shape.name in self.shapes:
+            raise CompactionError(f"shape {shape.name} added twice")
+        self.shapes[shape.name] = shape
+        return shape
+
+    def arc(self, tail, head, distance, rule, about=""):
+        self.arcs.append(Arc(tail, head, round(distance, 6), rule, about))
+
+    def tie(self, first, second, offset, rule, about=""):
+        self.arc(first, second, offset, rule, about)
+        self.arc(second, first, -offset, rule, about)
+
+    def width(self, shape, size, rule, exact=False):
+        if exact:
+            self.tie(shape.left, shape.right, size, rule, f"{shape.name} size")
+        else:
+            self.arc(shape.left, shape.right, size, rule, f"{shape.name} width")
+
+    def enclose(self, outer, inner, margin, rule):
+        self.arc(outer.left, inner.left, margin, rule, f"{outer.name} encloses {inner.name}")
+        self.arc(inner.right, outer.right, margin, rule, f"{outer.name} encloses {inner.name}")
+
+    def space(self, first, second, distance, rule):
+        self.arc(first.right, second.left, distance, rule, f"{first.name} to {second.name}")
+
+    def solve(self):
+        graph = nx.DiGraph()
+        graph.add_node(LEFT)
+        graph.add_node(RIGHT)
+        for shape in self.shapes.values():
+            graph.add_edge(LEFT, shape.left, weight=0.0, rule="boundary", about="")
+            graph.add_edge(shape.right, RIGHT, weight=0.0, rule="boundary", about="")
+        for arc in self.arcs:
+            old = graph.get_edge_data(arc.tail, arc.head)
+            if old is None or -old["weight"] < arc.distance:
+                graph.add_edge(arc.tail, arc.head, weight=-arc.distance, rule=arc.rule, about=arc.about)
+
+        # longest path as shortest path over negated distances; a positive cycle is an infeasible set of rules
+        try:
+            predecessors, distances = nx.bellman_ford_predecessor_and_distance(graph, LEFT)
+        except nx.NetworkXUnbounded:
+            cycle = nx.find_negative_cycle(graph, LEFT)
+            steps = []
+            for tail, head in zip(cycle, cycle[1:]):
+                data = graph.get_edge_data(tail, head)
+                steps.append(f"{data['rule']} {-data['weight']:+.3f} {data['about'] or tail + ' -> ' + head}")
+            raise CompactionError("the rules cannot all hold, around this cycle: " + "; ".join(steps))
+
+        position = {node: -value for node, value in distances.items()}
+        for shape in self.shapes.values():
+            shape.x0 = self._snap(position[shape.left])
+            shape.x1 = self._snap(position[shape.right])
+        self.position = position
+        self.width_um = self._snap(position[RIGHT])
+        self.critical = self._trace(graph, predecessors)
+        return self.width_um
+
+    def _snap(self, value):
+        steps = round(value / self.grid)
+        if abs(steps * self.grid - value) > 1e-6:
+            raise CompactionError(f"position {value} is off the {self.grid} um grid")
+        return round(steps * self.grid, 4)
+
+    def _trace(self, graph, predecessors):
+        chain = []
+        node = RIGHT
+        seen = set()
+        while node != LEFT and node not in seen:
+            seen.add(node)
+            before = predecessors[node][0]
+            data = graph.get_edge_data(before, node)
+            chain.append((before, node, -data["weight"], data["rule"], data["about"]))
+            node = before
+        chain.reverse()
+        return chain
+
+    def explain(self):
+        lines = []
+        for tail, head, distance, rule, about in self.critical:
+            if distance == 0 and rule == "boundary":
+                continue
+            lines.append(f"{rule:12s} {distance:+.3f}  {about or tail + ' -> ' + head}")
+        return lines
+
+
+def round_up(width, site):
+    return round(math.ceil(round(width / site, 6)) * site, 4)

@@ -1,0 +1,73 @@
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KITS = {"sky130": ROOT / "rules" / "sky130.toml"}
+
+
+class RuleError(Exception):
+    pass
+
+
+class Rules:
+    def __init__(self, table, path):
+        self.table = table
+        self.path = path
+        self.grid = self._need(table, "grid", "")
+        self.layers = {name: tuple(pair) for name, pair in self._need(table, "layers", "").items()}
+        self.rules = self._need(table, "rule", "")
+        self.devices = self._need(table, "device", "")
+        self.templates = self._need(table, "template", "")
+        for name in ("ubm_sh", "ubm_dh"):
+            self.template(name)
+
+    def _need(self, table, key, where):
+        if key not in table:
+            raise RuleError(f"{self.path}: missing key {where}{key}")
+        return table[key]
+
+    def value(self, name):
+        entry = self.rules.get(name)
+        if entry is None or "value" not in entry:
+            raise RuleError(f"{self.path}: no rule {name}")
+        return entry["value"]
+
+    def device(self, kind):
+        if kind not in self.devices:
+            raise RuleError(f"{self.path}: no device {kind}")
+        return self.devices[kind]
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise RuleError(f"{self.path}: no layer {name}")
+        return self.layers[name]
+
+    def template(self, name):
+        if name not in self.templates:
+            raise RuleError(f"{self.path}: missing key template.{name}")
+        template = self.templates[name]
+        for key in ("height", "site", "site_width", "rails", "nwell", "nsdm", "psdm", "hvtp",
+                    "areaid", "halves", "tracks", "max_w"):
+            self._need(template, key, f"template.{name}.")
+        return template
+
+    def on_grid(self, value):
+        steps = round(value / self.grid)
+        return abs(steps * self.grid - value) < 1e-9
+
+
+def load_rules(kit="sky130", path=None):
+    if path is None:
+        if kit not in KITS:
+            raise RuleError(f"no rule table for kit {kit}; known kits: {', '.join(sorted(KITS))}")
+        path = KITS[kit]
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise RuleError(f"{path}: no such rule table")
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: {error}")
+    if table.get("kit") != kit:
+        raise RuleError(f"{path}: kit is {table.get('kit')!r}, not {kit!r}")
+    return Rules(table, path)

@@ -1,0 +1,140 @@
+# fa_cx_1 full adder
+
+ubm_sh__fa_cx_1 is a one-bit full adder of the centralized (XOR-XNOR) class described in "Design of New High-Performance Full Adder Using Hybrid-CMOS Logic Style for High-Speed Applications", Section 2. The XOR and XNOR of A and B (H and HN) are formed once and select two multiplexers, one for the sum and one for the carry, as in Section 3 of the same paper. The cell has 30 transistors and its source is cells/fa_cx_1.toml.
+
+| port | direction | function |
+|---|---|---|
+| A, B, CIN | input | |
+| SUM | output | A ^ B ^ CIN |
+| COUT | output | (A & B) \| (CIN & (A ^ B)) |
+| VPWR, VGND, VPB, VNB | supply | |
+
+## Structure
+
+We use the paper's equations (3) and (4), SUM = H ^ CIN and COUT = H' B + H CIN, and build each module from transmission gates (TG) driven by static inverters:
+
+- Input inverters make AN from A, BN from B and CN from CIN. Two more inverters make BB from BN and CB from CN.
+- Module 1 is two TG multiplexers selected by A and AN. H = A ? BN : BB gives A xor B, and HN = A ? BB : BN gives A xnor B.
+- Module 2 is a TG multiplexer selected by H and HN, SUMN = H ? CB : CN. An output inverter gives SUM.
+- Module 3 is a TG multiplexer selected by H and HN, COUTN = H ? CN : BN. An output inverter gives COUT.
+
+Every TG data input is an inverter output (BN, BB, CN or CB), and H and HN drive gates only. No signal crosses two TGs in series between static drivers.
+
+## Why module 1 is two TG multiplexers
+
+The paper gives its module 1 only in Figure 3, which our text copy does not carry, so we do not compare it device by device. Section 2 asks that module 1 produce H and H' simultaneously, because they select the output multiplexers, and those select lines must also swing fully to turn the TGs on and off. We chose two TG multiplexers for these reasons:
+
+- A TG passes both rails, so H and HN reach VGND and VPWR without a feedback pair. A cross-coupled restoring pair must be ratioed against the pass devices, and that ratio moves with corner and supply.
+- Every cell input lands on gates only. A drives the AN inverter and the select gates of module 1, and B and CIN each drive one inverter. The pin load is gate capacitance only, no input current flows through the cell to another pin, and both outputs are static inverters. The cell therefore behaves as an ordinary NLDM cell. A module 1 that passed B itself through a TG would load the driving cell with diffusion and with whatever the TG reaches.
+- The price is transistors. Module 1 is 8 TG devices plus the 6 devices of the AN, BN and BB inverters, 14 in all. The whole cell has 30 devices against 28 in the kit's sky130_fd_sc_hd__fa_1, and 17.1 um of total gate width against 13.4 um.
+
+Pin loads are light, which helps the carry chain. Gate width on A is 3.18 um, on B 1.06 um and on CIN 1.06 um, against 3.36, 3.36 and 2.52 um on fa_1.
+
+## Devices
+
+Every device has L = 0.15 um, nf = 1 and no stack. The n devices are nfet_01v8 and the p devices are pfet_01v8_hvt.
+
+| stage | n devices | n W (um) | p devices | p W (um) |
+|---|---|---|---|---|
+| input inverters | MN_AN, MN_BN | 0.42 | MP_AN, MP_BN | 0.64 |
+| data inverters | MN_BB, MN_CN, MN_CB | 0.42 | MP_BB, MP_CN, MP_CB | 0.64 |
+| module 1 (H, HN) | MN_H1, MN_H0, MN_N1, MN_N0 | 0.42 | MP_H0, MP_H1, MP_N0, MP_N1 | 0.64 |
+| module 2 (SUMN) | MN_S1, MN_S0 | 0.42 | MP_S0, MP_S1 | 0.64 |
+| module 3 (COUTN) | MN_C1, MN_C0 | 0.42 | MP_C0, MP_C1 | 0.64 |
+| output inverters | MN_SUM, MN_COUT | 0.65 | MP_SUM, MP_COUT | 1.0 |
+
+## Sizing
+
+The generator limits a finger to 0.65 um in the n row and 1.0 um in the p row. Every internal device is n 0.42 / p 0.64. The routing channel in the layout depends on these widths, so we keep them wherever speed allows. The output inverters use n 0.65 / p 1.0, the same as the output stage of fa_1, so the cell drives the same load as the kit cell.
+
+The critical path is B to BN, through module 1 to H or HN, then through the select gates of modules 2 and 3 to the outputs. BN is the most heavily loaded internal node. It drives the BB inverter, the module 1 TG into H or HN (2.12 um of select gates on each), and the data input of module 3, which reaches the COUT inverter when H is low. At tt the rising edge of BN through MP_BN takes about 90 ps.
+
+We tried the following changes on the same bench (worst delay over all 56 transitions at FO4):
+
+| change | tt (ps) | ss (ps) |
+|---|---|---|
+| none (source) | 294 | 462 |
+| MP_BN 1.0 | 287 | 460 |
+| MN_BN 0.65, MP_BN 1.0 | 266 | 418 |
+| BN and BB inverters n 0.65 / p 1.0 | 259 | 394 |
+| p 1.0 in every internal inverter | 266 | 424 |
+| p 1.0 in module 1 | 305 | 483 |
+| p 1.0 in every internal device | 292 | 467 |
+| sky130_fd_sc_hd__fa_1 | 394 | 654 |
+
+We keep the source sizing. It is full swing at both corners, every transition is correct, and the cell is 25 % faster than fa_1 at tt and 29 % faster at ss. Wider p devices in the TGs make the cell slower, because they add load on BN and BB without shortening the path. If the B arcs must be faster, the one change worth making is MN_BN / MP_BN to n 0.65 / p 1.0, which takes about 10 % off at both corners. It raises the gate width on B from 1.06 to 1.65 um and leaves the CIN to COUT arcs unchanged.
+
+## Simulation
+
+These are schematic figures before extraction. The run is a pre-layout simulation of the source netlist at tt_025C_1v80 and ss_100C_1v60 with gmin 1e-15 and abstol 1e-15, on ngspice-45 with one thread and the kit's combined models. The decks (fa_cx_src_tt.spice and fa_cx_src_ss.spice) are generated from cells/fa_cx_1.toml and are kept outside the repository. The source devices carry no ad or as, so junction capacitance is not modelled.
+
+The bench is the same for fa_cx_1 and for fa_1, which sits in the same deck with its own drivers and loads:
+
+- Each input is driven through two inverters of n 0.65 / p 1.0. This gives edges of about 25 to 65 ps (10 to 90 %) at the cell pins at tt, the slowest on A, which carries the most gate.
+- Each output is loaded by four such inverters (FO4).
+- The 8 static states are solved by operating point. The 56 ordered transitions are applied in one transient as a single tour of the state graph, with 20 ps source edges and 2 ns (tt) or 4 ns (ss) per state.
+- Delay is measured from the 50 % point of the first input pin to change to the last 50 % crossing of the output.
+- Leakage is the current from the cell's VPWR, with VPB tied to VPWR.
+
+### Function and swing
+
+SUM and COUT are correct in all 8 states and after all 56 transitions at both corners. The static levels are full rail at every node. VDD minus the lowest high level is below 0.1 uV at every node, which is the print resolution.
+
+| node | highest low, tt (nV) | highest low, ss (nV) |
+|---|---|---|
+| H | 17.0 | 16.3 |
+| HN | 17.0 | 16.2 |
+| SUMN | 13.6 | 12.9 |
+| COUTN | 17.0 | 16.3 |
+| SUM | 2.1 | 1.6 |
+| COUT | 2.1 | 1.6 |
+
+### Delay at FO4
+
+| arc | fa_cx_1 tt rise / fall (ps) | fa_1 tt rise / fall (ps) | fa_cx_1 ss rise / fall (ps) | fa_1 ss rise / fall (ps) |
+|---|---|---|---|---|
+| A to SUM | 226 / 205 | 385 / 358 | 359 / 332 | 638 / 609 |
+| B to SUM | 292 / 294 | 394 / 347 | 454 / 462 | 654 / 593 |
+| CIN to SUM | 223 / 191 | 369 / 354 | 341 / 310 | 611 / 604 |
+| A to COUT | 225 / 228 | 157 / 286 | 358 / 361 | 245 / 477 |
+| B to COUT | 273 / 289 | 161 / 296 | 437 / 453 | 248 / 494 |
+| CIN to COUT | 152 / 169 | 154 / 270 | 233 / 264 | 237 / 451 |
+| worst, any transition | 294 | 394 | 462 | 654 |
+
+The arcs are the worst single-input transitions. Transitions in which two or three inputs change were no slower. fa_1 is faster from A and B to a rising COUT, because its carry is a single complex gate. The ripple arc from CIN to COUT is as fast as fa_1 on the rising edge and 100 ps faster (tt) on the falling edge.
+
+As a check on the missing junction capacitance, we added ad = as = 0.29 W and pd = ps = 2 (W + 0.29) to every device of both cells. The worst delay became 374 ps against 461 ps for fa_1 at tt, and 608 ps against 798 ps at ss. fa_cx_1 is more sensitive to diffusion than fa_1 but stays ahead, and function and swing are unchanged.
+
+### Leakage
+
+| A B CIN | fa_cx_1 tt (pA) | fa_1 tt (pA) | fa_cx_1 ss (pA) | fa_1 ss (pA) |
+|---|---|---|---|---|
+| 0 0 0 | 10.63 | 3.23 | 5.92 | 1.80 |
+| 0 0 1 | 10.70 | 6.28 | 8.88 | 5.11 |
+| 0 1 0 | 10.70 | 4.11 | 8.88 | 4.55 |
+| 0 1 1 | 12.10 | 6.29 | 8.72 | 5.12 |
+| 1 0 0 | 10.64 | 4.11 | 8.69 | 4.56 |
+| 1 0 1 | 12.11 | 4.11 | 9.52 | 4.55 |
+| 1 1 0 | 12.11 | 4.17 | 9.52 | 4.59 |
+| 1 1 1 | 12.11 | 7.28 | 11.49 | 7.85 |
+
+At these levels the off current of pfet_01v8_hvt in the kit models is mostly GIDL (about 1.5 pA per um at 1.8 V), which the models hold constant with temperature. The ss figures at 100 C are therefore no higher than the tt figures at 25 C. fa_cx_1 leaks about twice as much as fa_1 because it has 47 % more p width.
+
+### Switching energy
+
+Over the 56 transitions the cell draws 41.5 fJ per transition from VPWR at tt (fa_1 26.3 fJ) and 32.2 fJ at ss (fa_1 20.2 fJ). Part of the difference comes from the two glitches below.
+
+## Hazards
+
+H and HN are not simultaneous when B switches. The one fed from BB trails the one fed from BN by one inverter, up to 84 ps at tt and 133 ps at ss. During that window one device of each TG pair in modules 2 and 3 is on in both branches, so the two data inputs briefly fight through single devices. This costs energy but no output error was seen.
+
+When B and CIN change together, CN reaches modules 2 and 3 before H does, and the output pulses to the wrong value before it settles:
+
+- 110 to 101 gives a pulse on SUM of 1.32 V and 130 ps at tt (1.20 V and 210 ps at ss).
+- 010 to 001 gives a pulse on COUT of 1.05 V and 95 ps at tt (0.94 V and 150 ps at ss).
+
+The settled values and the single-input arcs are correct, so timing analysis is not affected. The pulses must be kept in mind if SUM or COUT ever reaches a clock, a reset or an asynchronous input. In a ripple chain CIN normally arrives well after A and B, and the pulse does not occur. fa_1 shows at most 0.29 V on a steady output on the same bench.
+
+## Double height
+
+The double-height sizing comes with the retargeting step.
