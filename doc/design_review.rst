@@ -80,3 +80,38 @@ Finding not taken
 All three reviewers pointed out that a ubm_sh fill cell holds only the rails, wells and implants of the template, and so is equal to the kit's fill cell in diffusion, poly and metal. We left this as it is.
 
 The fill geometry is fixed by the template, which must match the kit's for abutment, and our generator draws it from the rule table like every other cell. signoff's original check does not compare cells that have no device and states this in its report, as a probe run with a rails-only fill showed. We do not add shapes to a cell only to make it differ from the kit's.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan (issue 5) raised four cases, all in characterisation and its budgets. No simulation was run for them, because the characteriser does not exist yet. Each ruling will be built into the characteriser or its budgets, and each case is held by a row of signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 35 20
+
+   * - case
+     - failing case
+     - where
+     - our ruling
+     - pending row
+   * - 1
+     - A table built only in the slowest side state is also used for the shortest path. Hold analysis then never sees the fast state, and a re-simulation of the written arc agrees with it.
+     - characterisation, arcs with side inputs
+     - Not built yet. Every arc whose output depends on side inputs is written once per side state with its ``when``, for each state in which the input controls the output. The option of a single slowest-state table is dropped.
+     - ``library:review2-1``
+   * - 2
+     - Near the failing point a flip-flop still captures, but its clock-to-Q grows well past the delay table. A setup time that only asks for the right final value makes the two figures unusable together.
+     - characterisation, setup and hold searches
+     - Not built yet. A search point passes only when the data is captured and clock-to-Q is at most 10% above its value with ample setup and hold. The passing end of the final interval is written.
+     - ``library:review2-2``
+   * - 3
+     - No constraint limits the width of a clock, set or reset pulse, so a runt pulse that the Verilog model obeys can fail to flip the latch.
+     - characterisation, Liberty tables of the flip-flops
+     - Not built yet. Minimum widths of CLK high and low and of SET_B and RESET_B low are characterised at both corners and written as ``min_pulse_width`` in Liberty and as ``$width`` checks in the Verilog models.
+     - ``library:review2-3``
+   * - 4
+     - The per-cell budgets add up to 5,160 core-seconds, more than the plan's total, so CI on 2 cores would run past its time although every cell meets its own budget.
+     - budgets
+     - Not built yet. The budgets become 35 and 90 core-seconds at tt_025C_1v80 and 70 and 200 at ss_100C_1v60 (combinational and flip-flop), 3,000 core-seconds in all. They are proved on fa_cx_1 and on an early dfsr_1 netlist before build step 5.
+     - ``library:review2-4``

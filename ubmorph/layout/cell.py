@@ -203,7 +203,6 @@ class Builder:
         self.li1 = {}
         self.pin_shapes = {}
         self.polys = {}
-        self.jogs = {}
 
         # DIFFUSION CONTACTS
         for (number, row), (net, pieces, low, high) in sorted(self.contacts.items()):
@@ -285,7 +284,6 @@ class Builder:
                 self.diffusion(row, index, first, last, contacts, gates, heights)
 
         # TRUNKS
-        met1 = 0.0
         for wire in routing.wires:
             y = tracks[wire.track]
             ends = [self.li1[(t.slot, t.side, tuple(t.gate_rows))] for t in wire.terminals]
@@ -312,7 +310,6 @@ class Builder:
                                    (first, last))
                 graph.tie(pads[0].left, trunk.left, 0, "m1.1", f"trunk {wire.name} starts on its via")
                 graph.tie(pads[-1].right, trunk.right, 0, "m1.1", f"trunk {wire.name} ends on its via")
-                self.met1_trunks = getattr(self, "met1_trunks", []) + [(wire, trunk, pads)]
 
         self.spacing()
 

@@ -1,0 +1,139 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+CELL = "ubm_sh__fa_cx_1"
+HEIGHT = 2.72
+EPSILON = 1e-4                    # GDS coordinates come back on a 5 nm database grid as floats
+
+DIFF = (65, 20)
+POLY = (66, 20)
+LICON = (66, 44)
+MCON = (67, 44)
+
+
+def build(project, out):
+    """Builds fa_cx_1 with the package, rules and cells found under project."""
+    environment = dict(os.environ, PYTHONPATH=str(project))
+    probe = subprocess.run([sys.executable, "-c", "import ubmorph.source as s; print(s.ROOT)"],
+                           cwd=project, env=environment, capture_output=True, text=True)
+    assert probe.returncode == 0, probe.stderr
+    assert Path(probe.stdout.strip()) == project
+
+    result = subprocess.run([sys.executable, "-m", "ubmorph", "build", "fa_cx_1", "--out", str(out)],
+                            cwd=project, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    path = out / "gds" / f"{CELL}.gds"
+    assert path.exists()
+    return path
+
+
+def boxes(path):
+    """Bounding boxes of every polygon in the cell, by (layer, datatype)."""
+    library = gdstk.read_gds(str(path))
+    cell = next(cell for cell in library.cells if cell.name == CELL)
+    found = {}
+    for polygon in cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.setdefault((polygon.layer, polygon.datatype), []).append((x0, y0, x1, y1))
+    return found
+
+
+def inside(inner, outer):
+    return (outer[0] - EPSILON <= inner[0] and inner[2] <= outer[2] + EPSILON
+            and outer[1] - EPSILON <= inner[1] and inner[3] <= outer[3] + EPSILON)
+
+
+def intersection(first, second):
+    x0, y0 = max(first[0], second[0]), max(first[1], second[1])
+    x1, y1 = min(first[2], second[2]), min(first[3], second[3])
+    if x1 - x0 > EPSILON and y1 - y0 > EPSILON:
+        return (x0, y0, x1, y1)
+    return None
+
+
+def distance(first, second):
+    dx = max(0.0, first[0] - second[2], second[0] - first[2])
+    dy = max(0.0, first[1] - second[3], second[1] - first[3])
+    return math.hypot(dx, dy)
+
+
+def contact_to_gate(path):
+    """Distance from every diffusion licon to its nearest gate."""
+    found = boxes(path)
+    diffusion = found[DIFF]
+    gates = [gate for poly in found[POLY] for diff in diffusion
+             if (gate := intersection(poly, diff)) is not None]
+    contacts = [licon for licon in found[LICON] if any(inside(licon, diff) for diff in diffusion)]
+    assert gates and contacts
+    return [min(distance(licon, gate) for gate in gates) for licon in contacts]
+
+
+def signal_mcons(path):
+    """mcons that are not on the supply rails."""
+    rails = (0.0, HEIGHT)
+    centres = [(y0 + y1) / 2 for x0, y0, x1, y1 in boxes(path)[MCON]]
+    return [y for y in centres if all(abs(y - rail) > EPSILON for rail in rails)]
+
+
+# CHECKS PER FAULT
+
+def check_contact_to_gate(clean, patched):
+    assert min(contact_to_gate(clean)) >= 0.050 - EPSILON
+    close = [gap for gap in contact_to_gate(patched) if gap < 0.050 - EPSILON]
+    assert close
+    assert min(close) >= 0.045 - EPSILON
+
+
+def check_dropped_via(clean, patched):
+    assert len(signal_mcons(patched)) == len(signal_mcons(clean)) - 1
+
+
+CHECKS = {
+    "compactor_contact_to_gate.patch": check_contact_to_gate,
+    "router_drops_via.patch": check_dropped_via,
+}
+
+
+@pytest.fixture(scope="module")
+def clean_gds(tmp_path_factory):
+    return build(ROOT, tmp_path_factory.mktemp("clean"))
+
+
+def test_every_patch_has_a_check():
+    assert sorted(path.name for path in FAULTS.glob("*.patch")) == sorted(CHECKS)
+
+
+def test_signoff_faults_are_covered():
+    table = tomllib.loads((ROOT / "signoff" / "ubmorph.toml").read_text())
+    listed = sorted(Path(fault["patch"]).name for fault in table.get("fault", []))
+    assert listed == sorted(CHECKS)
+
+
+@pytest.mark.parametrize("name", sorted(CHECKS))
+def test_fault_shows_in_gds(clean_gds, tmp_path, name):
+    patch = FAULTS / name
+    assert patch.read_text().startswith("Deliberate test bug")
+
+    # a missing patch tool must fail the test, never skip it
+    tool = shutil.which("patch")
+    assert tool is not None, "the patch tool is needed to apply the fault patches"
+
+    project = tmp_path / "project"
+    for folder in ("ubmorph", "rules", "cells"):
+        shutil.copytree(ROOT / folder, project / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run([tool, "-p1", "--batch", "--forward", "-i", str(patch)],
+                             cwd=project, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    patched_gds = build(project, tmp_path / "build")
+    CHECKS[name](clean_gds, patched_gds)

@@ -1,0 +1,40 @@
+# Ubmorph
+
+Ubmorph is a Python tool and standard-cell library for SKY130. Each cell is written once as a device list with a relative placement (cells/BASE.toml), and the tool places, routes and compacts it against the rule table (rules/sky130.toml) and writes GDS, LEF, CDL and a Verilog model. The layout is never hand drawn, and the CDL comes from the device list alone.
+
+We build two libraries from the same sources. ubm_sh uses a single-height template of 2.72 um on the kit's unithd site, so its cells abut sky130_fd_sc_hd. ubm_dh will use a double-height template of 5.44 um (VGND, VPWR, VGND) on our own ubm_dh site, into which a retargeter moves every single-height cell. The cells built so far are all in ubm_sh: the full adder ubm_sh__fa_cx_1 (doc/cells/fa_cx.md), the tap ubm_sh__tap_1 and the fillers ubm_sh__fill_1, ubm_sh__fill_2, ubm_sh__fill_4 and ubm_sh__fill_8.
+
+## Setting up and running
+
+On a fresh machine, two commands are needed:
+
+```sh
+make          # creates .venv (gdstk, networkx, pytest from PyPI) and builds every cell and view into build/
+make check    # unit tests, rebuild, then signoff run signoff/ubmorph.toml, whole
+```
+
+`signoff` is a tool that the project needs but does not install. It is on PATH on the project's machines. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed has a row in signoff/pending, together with the reason it is still open.
+
+| tool | use |
+|---|---|
+| python3.11 | the ubmorph package and its tests |
+| make, patch | the build, and the planted faults that signoff applies |
+| iverilog, yosys | signoff's checks of the Verilog models and Liberty |
+| signoff | sign-off, with Magic, Netgen, KLayout and ngspice under it |
+| sky130A | the kit, under $PDK_ROOT |
+
+The committed views in lef/, cdl/ and verilog/ must equal a rebuild, which signoff's rebuilt check enforces. After a change to a source, the rule table or the generator, `make views` rebuilds and copies the new LEF, CDL and Verilog into those folders. To see why a cell has its width, `python -m ubmorph build CELL --explain` prints the chain of rules along the critical path of the compaction (for example `.venv/bin/python -m ubmorph build fa_cx_1 --explain`).
+
+## Layout
+
+| folder | contains |
+|---|---|
+| rules/ | sky130.toml, the rule table with both templates |
+| cells/ | the single-height cell sources |
+| ubmorph/ | the Python package (source reader, layout, writers, command line) |
+| lef/, cdl/, verilog/ | the committed views, named by full cell name |
+| signoff/ | ubmorph.toml, the locked ubmorph.limits.toml, and pending |
+| doc/ | cell notes, the source format and the design review |
+| tests/ | pytest, with tests/cases (our own inputs), tests/fixtures (files from elsewhere, none so far) and tests/faults (planted patches) |
+
+build/ holds everything that is generated (GDS, the rebuilt views and signoff's reports) and is never committed.
