@@ -165,7 +165,7 @@ class Builder:
                           2 * (self.rule("ct.1") / 2 + self.rule("m1.4")) + self.rule("m1.2"),
                           self.rule("li.1") / 2, self.li_low, self.li_high, 0.35,
                           self.rule("licon.1") / 2 + self.rule("li.5"))
-        free = [number for number, slot in enumerate(slots) if slot.kind == "gap" and not slot.through]
+        free = [number for number, slot in enumerate(slots) if slot.kind == "gap"]
         routing = channel.route(wires, fixed, free)
         self.routing = routing
         self.channel = channel

@@ -207,7 +207,7 @@ class Channel:
         return wires[:index] + pieces + wires[index + 1:], middle
 
     def _jog(self, wires, name, free, used):
-        """Dogleg in a free column (a diffusion break): cut a wire between two of its terminals."""
+        """Dogleg in a free column (a diffusion break, where li1 may cross the diffusion that runs on): cut a wire between two of its terminals."""
         wire = next(wire for wire in wires if wire.name == name)
         slots = sorted({terminal.slot for terminal in wire.terminals})
         first, last = slots[0], slots[-1]

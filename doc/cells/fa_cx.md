@@ -137,18 +137,18 @@ The settled values and the single-input arcs are correct, so timing analysis is 
 
 ## Layout in ubm_sh
 
-The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Each transmission-gate mux crosses its two data nets between the rows (BN over BB on one side of the output, BB over BN on the other), which makes a cycle in the channel router's vertical constraint graph. The placement therefore breaks the diffusion after each mux output, and the router takes a dogleg through that free column.
+The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Each transmission-gate mux crosses its two data nets between the rows (BN over BB on one side of the output, BB over BN on the other), which makes a cycle in the channel router's vertical constraint graph. The router resolves such a cycle with a dogleg through a free column, a diffusion break. In module 1 the placement breaks the diffusion after each mux output for this. Modules 2 and 3 use the breaks that their p rows need anyway, where the dogleg's li1 crosses over the n diffusion that runs on.
 
 | figure | ubm_sh__fa_cx_1 | kit fa_1 |
 |---|---|---|
-| width | 17.94 um (39 sites) | 7.36 um |
-| area | 48.80 um2 | 20.02 um2 |
+| width | 16.56 um (36 sites) | 7.36 um |
+| area | 45.04 um2 | 20.02 um2 |
 | transistors | 30 | 28 |
-| met1 trunks | 18, 70.6 um in all | none |
-| li1 trunks | 4 | |
-| mcon vias off the rails | 58 | |
+| met1 trunks | 18, 65.0 um in all | none |
+| li1 trunks | 3 | |
+| mcon vias off the rails | 56 | |
 
-The figures come from `python -m ubmorph build fa_cx_1` on the commit that adds this section, and the cell passed drc, lvs, pex, lef, abutment, logic and the two faults in `signoff run signoff/ubmorph.toml` on the same commit. The compactor's critical path (`--explain`) runs through li1 spacing (li.3) between the gate contacts and the neighbouring diffusion strips that branch into the channel, the met1 spacing of via pads, and the ten diffusion breaks. At 17.94 um the cell is wider than the 15 um that a diffusion may lie from a tap (LU.2, LU.3), so a neighbour placed beyond it, as in signoff's row test of the fill cells, sees its far diffusion too far from the tap. The cell must come under 32 sites (14.72 um) before a block can use it with the kit's tap pitch. That item stays open on signoff/pending.
+The figures come from `python -m ubmorph build fa_cx_1` on the commit that last changed this table, and the cell passed drc, lvs, pex, lef, abutment, logic and the two faults in `signoff run signoff/ubmorph.toml` on the same commit. The compactor's critical path (`--explain`) runs through li1 spacing (li.3) between the gate contacts and the neighbouring diffusion strips that branch into the channel, the met1 spacing of via pads, and the eight diffusion breaks. At 16.56 um the cell is wider than the 15 um that a diffusion may lie from a tap (LU.2, LU.3), so a neighbour placed beyond it, as in signoff's row test of the fill cells, sees its far diffusion too far from the tap. The cell must come under 32 sites (14.72 um) before a block can use it with the kit's tap pitch. That item stays open on signoff/pending.
 
 ## Double height
 
