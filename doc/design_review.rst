@@ -42,12 +42,12 @@ The plan was reviewed once, before any design work, and the findings are listed 
      - high
      - Tap and fill have a source kind of their own, with a list of taps and no devices. tap_1 has only VGND and VPWR, as the kit's rail-tied tap does.
      - tests/test_source.py (tap and fill accepted, a logic cell whose signal port reaches no device refused, with the case tests/cases/bad_port_no_device.toml), and signoff's drc and abutment checks on ubm_sh__tap_1 and the four fill cells.
-     - Covered now.
+     - Covered now, except that the fill cells' drc items LU.2 and LU.3 are open on signoff/pending. They fail in signoff's row test because the neighbouring fa_cx_1 is 16.56 um wide, not because of the fill cells themselves.
    * - DR-6
      - The planted poly-to-contact fault is caught only if the rule table holds 0.050 um. Magic's licon.11a is 0.050 um under areaid.standardc and the KLayout deck has no such rule, so a table value of 0.055 patched down to 0.050 would still pass drc and the fault would be missed.
      - medium
      - The rule table holds licon.11a = 0.050 um, with a note that only Magic's full rules check it. The fault patch lowers the compactor's constraint to 0.045 um.
-     - The [[fault]] run, which must fail drc on Magic's licon.11a, and tests/test_faults.py, which applies the patch to a copy and shows that a contact in fa_cx_1 has moved.
+     - The [[fault]] run, which must fail drc on Magic's contact-to-gate rule for standard cells (reported as licon.11), and tests/test_faults.py, which applies the patch to a copy and shows that a contact in fa_cx_1 has moved.
      - Covered now.
    * - DR-7
      - The target of half the single-height width cannot be met. One gate column needs 0.94 um (3 sites) and the n rows gain no height, so stacks and longer L cost width. Full-adder cells need about 9 sites against a target of 8.
