@@ -32,6 +32,9 @@ class Placement:
 
 def _physical(cell, device, template):
     size = device.sizes[template]
+    if size.nf > 1:
+        raise PlaceError(f"{cell.name}: {device.name} has {size.nf} fingers; the placer draws one finger per "
+                         "device so far, so list the fingers as devices of their own")
     parts = device.expanded(template)
     return [(part, size) for part in parts]
 
