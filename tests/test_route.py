@@ -185,23 +185,15 @@ def test_dogleg_crossing_goes_met1(channel):
 
 # LEFT-EDGE TRACKS
 
-@pytest.mark.parametrize("first, second", [((0, 2), (4, 6)), ((4, 6), (0, 2)), ((0, 2), (3, 6))])
-def test_disjoint_spans_share_track(channel, first, second):
+@pytest.mark.parametrize("first, second, shared", [
+    ((0, 2), (4, 6), True), ((4, 6), (0, 2), True), ((0, 2), (3, 6), True),
+    ((0, 4), (2, 6), False), ((0, 6), (2, 4), False), ((2, 6), (0, 4), False)])
+def test_track_shared_only_by_disjoint_spans(channel, first, second, shared):
     wires = [wire("P", n_strip("P", first[0]), n_strip("P", first[1])),
              wire("Q", n_strip("Q", second[0]), n_strip("Q", second[1]))]
     routing = channel.route(wires, [])
     tracks = {item.net: item.track for item in routing.wires}
-    assert tracks["P"] == tracks["Q"]
-    assert problems(channel, routing) == []
-
-
-@pytest.mark.parametrize("first, second", [((0, 4), (2, 6)), ((0, 6), (2, 4)), ((2, 6), (0, 4))])
-def test_overlapping_spans_never_share_track(channel, first, second):
-    wires = [wire("P", n_strip("P", first[0]), n_strip("P", first[1])),
-             wire("Q", n_strip("Q", second[0]), n_strip("Q", second[1]))]
-    routing = channel.route(wires, [])
-    tracks = {item.net: item.track for item in routing.wires}
-    assert tracks["P"] != tracks["Q"]
+    assert (tracks["P"] == tracks["Q"]) == shared
     assert problems(channel, routing) == []
 
 
