@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS ?=
 
-.PHONY: all venv build views test signoff check clean
+.PHONY: all venv build views test licon9 signoff check clean
 
 all: build
 
@@ -26,10 +26,14 @@ views: build
 test: $(PY)
 	$(PY) -m pytest -q
 
+# poly contacts against psdm, a kit rule that neither signoff deck checks
+licon9: build
+	$(PY) -m ubmorph licon9 build/gds/*.gds
+
 signoff: build
 	signoff run signoff/ubmorph.toml
 
-check: test signoff
+check: test licon9 signoff
 
 clean:
 	rm -rf build

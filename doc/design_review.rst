@@ -115,3 +115,31 @@ A second reading of the plan (issue 5) raised four cases, all in characterisatio
      - budgets
      - Not built yet. The budgets become 35 and 90 core-seconds at tt_025C_1v80 and 70 and 200 at ss_100C_1v60 (combinational and flip-flop), 3,000 core-seconds in all. They are proved on fa_cx_1 and on an early dfsr_1 netlist before build step 5.
      - ``library:review2-4``
+
+Review of the router change
+---------------------------
+
+The router change (met1 crossings, vias on diffusion strips, staggered poly contacts, diagonal spacing and integer solving) was reviewed once, and the findings are in the design review of the architecture. The rows below are the ones built so far, with the tests that hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - RR-1
+     - ubm_sh drew psdm as one strip from y = 1.355 um, so 9 of the 16 poly contacts of fa_cx_1 lay inside psdm and 4 more within 0.11 um of it, against licon.9. The KLayout deck does not code licon.9 and Magic checks poly contact to p diffusion instead, so signoff passed the cell.
+     - high
+     - psdm is drawn per cell as graph shapes. Each p run gets its own piece, 0.125 um (nsd.5a) below its diffusion, the pieces are joined at the breaks at the higher level, and psdm stays at the template level for 0.38 um (nsd.1) from each cell edge so that it merges with any neighbour. The compactor keeps every poly contact 0.11 um from psdm, measured along the diagonal. licon.9 is in the rule table, and ``ubmorph licon9`` checks every built GDS in ``make check`` before signoff.
+     - tests/test_licon9.py, with contacts at 0.105 um and overlapping psdm that must fail, one at exactly 0.110 um that must pass, two diagonal cases and a stepped psdm, and a missing GDS, a GDS with no psdm and a garbled file that must fail. ``make check`` runs the check on every built cell.
+     - Covered now. fa_cx_1 has no poly contact within 0.11 um of psdm.
+   * - RR-3
+     - Diagonal distances are not whole grid steps. Rounding sqrt(0.21^2 - 0.15^2) = 0.147 gives 0.145, which is 0.2086 diagonally and under poly.2, and a ceil of 0.14 / 0.005 in floats gives 29 steps instead of 28.
+     - medium
+     - The rule table converts every length rule to whole 5 nm steps once with round() and refuses a value off the grid. The graph is solved in integers, and a diagonal arc is the least n with n^2 + dy^2 >= d^2 in grid steps.
+     - tests/test_compact.py (0.21 over 0.15 gives 30 steps, 0.14 over 0.11 gives 18, a cycle whose rules sum to zero builds) and tests/test_rules.py (an off-grid table value is refused).
+     - Covered now. Diagonal arcs are used for licon.9 so far, and the dense-layout work extends them to the other spacing rules.

@@ -1,8 +1,12 @@
 import pytest
 
-from ubmorph.layout.compact import LEFT, RIGHT, CompactionError, Graph, Shape, round_up
+from ubmorph.layout.compact import LEFT, RIGHT, CompactionError, Graph, Shape, diagonal_steps, round_up
 
 GRID = 0.005
+
+
+def steps(um):
+    return round(um / GRID)
 
 
 def shape(graph, name, layer, span):
@@ -14,11 +18,11 @@ def contact_chain(graph):
     first = shape(graph, "licon_a", "licon", 0)
     gate = shape(graph, "poly_b", "poly", 1)
     second = shape(graph, "licon_c", "licon", 2)
-    graph.width(first, 0.17, "licon.1", exact=True)
-    graph.width(gate, 0.15, "poly.1a", exact=True)
-    graph.width(second, 0.17, "licon.1", exact=True)
-    graph.space(first, gate, 0.05, "licon.11a")
-    graph.space(gate, second, 0.05, "licon.11a")
+    graph.width(first, steps(0.17), "licon.1", exact=True)
+    graph.width(gate, steps(0.15), "poly.1a", exact=True)
+    graph.width(second, steps(0.17), "licon.1", exact=True)
+    graph.space(first, gate, steps(0.05), "licon.11a")
+    graph.space(gate, second, steps(0.05), "licon.11a")
     return first, gate, second
 
 
@@ -28,12 +32,12 @@ def met1_chain(graph):
     pad = shape(graph, "m1pad_b", "met1", 1)
     via = shape(graph, "mcon_b", "mcon", 1)
     last = shape(graph, "m1_c", "met1", 2)
-    graph.width(first, 0.14, "m1.1")
-    graph.width(via, 0.17, "ct.1", exact=True)
-    graph.enclose(pad, via, 0.06, "m1.5")
-    graph.width(last, 0.14, "m1.1")
-    graph.space(first, pad, 0.14, "m1.2")
-    graph.space(pad, last, 0.14, "m1.2")
+    graph.width(first, steps(0.14), "m1.1")
+    graph.width(via, steps(0.17), "ct.1", exact=True)
+    graph.enclose(pad, via, steps(0.06), "m1.5")
+    graph.width(last, steps(0.14), "m1.1")
+    graph.space(first, pad, steps(0.14), "m1.2")
+    graph.space(pad, last, steps(0.14), "m1.2")
     return first, pad, via, last
 
 
@@ -43,7 +47,7 @@ def violations(graph):
     for item in graph.shapes.values():
         position[item.left] = item.x0
         position[item.right] = item.x1
-    return [arc for arc in graph.arcs if position[arc.head] < position[arc.tail] + arc.distance - 1e-9]
+    return [arc for arc in graph.arcs if position[arc.head] < position[arc.tail] + arc.steps * GRID - 1e-9]
 
 
 # WIDTH OF A CHAIN
@@ -58,12 +62,11 @@ def test_chain_width():
     assert violations(graph) == []
 
 
-def test_off_grid_distance_refused():
+def test_fractional_distance_refused():
     graph = Graph(GRID)
     first = shape(graph, "licon_a", "licon", 0)
-    graph.width(first, 0.172, "licon.1", exact=True)
-    with pytest.raises(CompactionError, match="off the 0.005 um grid"):
-        graph.solve()
+    with pytest.raises(CompactionError, match="not a whole number of grid steps"):
+        graph.width(first, 0.172 / GRID, "licon.1", exact=True)
 
 
 # VIOLATIONS
@@ -86,8 +89,8 @@ def test_contradictory_ties_refused():
     graph = Graph(GRID)
     first = shape(graph, "licon_a", "licon", 0)
     second = shape(graph, "licon_b", "licon", 1)
-    graph.tie(first.left, second.left, 0.34, "licon.2", "contacts on pitch")
-    graph.tie(first.left, second.left, 0.39, "licon.11a", "contacts around a gate")
+    graph.tie(first.left, second.left, steps(0.34), "licon.2", "contacts on pitch")
+    graph.tie(first.left, second.left, steps(0.39), "licon.11a", "contacts around a gate")
     with pytest.raises(CompactionError) as caught:
         graph.solve()
     message = str(caught.value)
@@ -96,13 +99,10 @@ def test_contradictory_ties_refused():
     assert "licon.11a" in message
 
 
-@pytest.mark.xfail(strict=True, reason="Graph.solve reports the cycle from nx.find_negative_cycle, which can "
-                   "be a zero-weight loop of one tie's own two arcs (here licon.2 -0.400; licon.2 +0.400) "
-                   "instead of the positive cycle, so the message leaves out the rules that conflict")
 def test_pitch_against_chain_refused():
     graph = Graph(GRID)
     first, gate, second = contact_chain(graph)
-    graph.tie(first.left, second.left, 0.40, "licon.2", "contacts on pitch")
+    graph.tie(first.left, second.left, steps(0.40), "licon.2", "contacts on pitch")
     with pytest.raises(CompactionError) as caught:
         graph.solve()
     message = str(caught.value)
@@ -110,12 +110,21 @@ def test_pitch_against_chain_refused():
         assert rule in message
 
 
+def test_zero_sum_cycle_builds():
+    # a pitch tie that equals the chain exactly closes a cycle whose rules sum to zero
+    graph = Graph(GRID)
+    first, gate, second = contact_chain(graph)
+    graph.tie(first.left, second.left, steps(0.42), "licon.2", "contacts on pitch")
+    assert graph.solve() == 0.59
+    assert second.x0 == 0.42
+
+
 def test_contradictory_strip_refused():
     graph = Graph(GRID)
     contact = shape(graph, "licon_a", "licon", 0)
     strip = shape(graph, "li_a", "li1", 0)
-    graph.width(contact, 0.17, "licon.1", exact=True)
-    graph.width(strip, 0.20, "li.1", exact=True)
+    graph.width(contact, steps(0.17), "licon.1", exact=True)
+    graph.width(strip, steps(0.20), "li.1", exact=True)
     graph.tie(contact.left, strip.left, 0, "li.5", "strip on contacts")
     graph.tie(contact.right, strip.right, 0, "li.5", "strip on contacts")
     with pytest.raises(CompactionError) as caught:
@@ -150,6 +159,24 @@ def test_longer_chain_sets_width(order):
         assert rule in text
     for rule in ("licon.11a", "poly.1a"):
         assert rule not in text
+
+
+# DIAGONAL SPACING
+
+@pytest.mark.parametrize("distance, dy, expected", [
+    (0.21, 0.15, 30),             # poly.2 over a 0.15 um step: 0.145 would be 0.2086 diagonally
+    (0.14, 0.11, 18),             # m1.2: a ceil of 0.14 / 0.005 in floats gives 29, not 28
+    (0.17, 0.17, 0),
+    (0.17, 0.20, 0),
+    (0.17, 0.0, 34),
+    (0.11, 0.105, 7),             # licon.9 past a step of one grid step under the rule
+])
+def test_diagonal_steps(distance, dy, expected):
+    n = diagonal_steps(steps(distance), steps(dy))
+    assert n == expected
+    assert n * n + steps(dy) ** 2 >= steps(distance) ** 2
+    if n:
+        assert (n - 1) ** 2 + steps(dy) ** 2 < steps(distance) ** 2
 
 
 # SITE ROUNDING

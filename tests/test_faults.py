@@ -11,38 +11,42 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-CELL = "ubm_sh__fa_cx_1"
+LIBRARY = "ubm_sh"
 HEIGHT = 2.72
 EPSILON = 1e-4                    # GDS coordinates come back on a 5 nm database grid as floats
 
 DIFF = (65, 20)
+TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
 MCON = (67, 44)
 
 
-def build(project, out):
-    """Builds fa_cx_1 with the package, rules and cells found under project."""
+def build(project, out, cell):
+    """Builds one cell with the package, rules and cells found under project."""
     environment = dict(os.environ, PYTHONPATH=str(project))
     probe = subprocess.run([sys.executable, "-c", "import ubmorph.source as s; print(s.ROOT)"],
                            cwd=project, env=environment, capture_output=True, text=True)
     assert probe.returncode == 0, probe.stderr
     assert Path(probe.stdout.strip()) == project
 
-    result = subprocess.run([sys.executable, "-m", "ubmorph", "build", "fa_cx_1", "--out", str(out)],
+    result = subprocess.run([sys.executable, "-m", "ubmorph", "build", cell, "--out", str(out)],
                             cwd=project, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    path = out / "gds" / f"{CELL}.gds"
+    path = out / "gds" / f"{LIBRARY}__{cell}.gds"
     assert path.exists()
     return path
 
 
+def read_cell(path):
+    library = gdstk.read_gds(str(path))
+    return next(cell for cell in library.cells if cell.name == path.stem)
+
+
 def boxes(path):
     """Bounding boxes of every polygon in the cell, by (layer, datatype)."""
-    library = gdstk.read_gds(str(path))
-    cell = next(cell for cell in library.cells if cell.name == CELL)
     found = {}
-    for polygon in cell.polygons:
+    for polygon in read_cell(path).polygons:
         (x0, y0), (x1, y1) = polygon.bounding_box()
         found.setdefault((polygon.layer, polygon.datatype), []).append((x0, y0, x1, y1))
     return found
@@ -85,6 +89,21 @@ def signal_mcons(path):
     return [y for y in centres if all(abs(y - rail) > EPSILON for rail in rails)]
 
 
+def upper_licons(path, under, x=None):
+    """licons in the upper half of the cell that lie inside a rectangle of layer under, and cross x if given."""
+    found = boxes(path)
+    return [licon for licon in found.get(LICON, [])
+            if (licon[1] + licon[3]) / 2 > HEIGHT / 2
+            and any(inside(licon, outer) for outer in found.get(under, []))
+            and (x is None or licon[0] - EPSILON <= x <= licon[2] + EPSILON)]
+
+
+def label_x(path, text):
+    origins = [label.origin for label in read_cell(path).labels if label.text == text]
+    assert origins, f"{path.name} has no label {text}"
+    return origins[0][0]
+
+
 # CHECKS PER FAULT
 
 def check_contact_to_gate(clean, patched):
@@ -98,15 +117,33 @@ def check_dropped_via(clean, patched):
     assert len(signal_mcons(patched)) == len(signal_mcons(clean)) - 1
 
 
+def check_dropped_sum_contact(clean, patched):
+    # SUM's pin label sits over its output contact column
+    column = label_x(clean, "SUM")
+    before = upper_licons(clean, DIFF, column)
+    assert before
+    assert len(upper_licons(patched, DIFF, column)) == len(before) - 1
+
+
+def check_dropped_ntap_contact(clean, patched):
+    before = upper_licons(clean, TAP)
+    assert before
+    assert len(upper_licons(patched, TAP)) == len(before) - 1
+
+
+# patch -> (cell it builds, check)
 CHECKS = {
-    "compactor_contact_to_gate.patch": check_contact_to_gate,
-    "router_drops_via.patch": check_dropped_via,
+    "compactor_contact_to_gate.patch": ("fa_cx_1", check_contact_to_gate),
+    "router_drops_via.patch": ("fa_cx_1", check_dropped_via),
+    "gds_drops_sum_contact.patch": ("fa_cx_1", check_dropped_sum_contact),
+    "tap_drops_ntap_contact.patch": ("tap_1", check_dropped_ntap_contact),
 }
 
 
 @pytest.fixture(scope="module")
 def clean_gds(tmp_path_factory):
-    return build(ROOT, tmp_path_factory.mktemp("clean"))
+    out = tmp_path_factory.mktemp("clean")
+    return {cell: build(ROOT, out, cell) for cell in sorted({cell for cell, check in CHECKS.values()})}
 
 
 def test_every_patch_has_a_check():
@@ -135,5 +172,6 @@ def test_fault_shows_in_gds(clean_gds, tmp_path, name):
                              cwd=project, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    patched_gds = build(project, tmp_path / "build")
-    CHECKS[name](clean_gds, patched_gds)
+    cell, check = CHECKS[name]
+    patched_gds = build(project, tmp_path / "build", cell)
+    check(clean_gds[cell], patched_gds)

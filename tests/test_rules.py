@@ -89,11 +89,25 @@ def test_missing_file_refused(tmp_path):
 
 # GRID
 
-def test_rules_on_grid(rules):
-    assert AREA_RULES <= set(rules.rules)
-    off = {name: entry["value"] for name, entry in rules.rules.items()
-           if name not in AREA_RULES and not on_grid(entry["value"])}
-    assert off == {}
+def test_rules_in_steps(rules):
+    assert rules.steps("licon.9") == 22
+    assert rules.steps("poly.2") == 42
+    assert set(rules.step_counts) == set(rules.rules) - AREA_RULES
+    with pytest.raises(RuleError, match="area"):
+        rules.steps("li.6")
+
+
+@pytest.mark.parametrize("value", ["0.1725", "0.1675"])
+def test_off_grid_rule_refused(tmp_path, value):
+    assert '[rule."licon.1"]\nvalue = 0.170\n' in TABLE
+    path = copy_table(tmp_path, TABLE.replace('[rule."licon.1"]\nvalue = 0.170\n',
+                                              f'[rule."licon.1"]\nvalue = {value}\n', 1))
+    assert f"rule licon.1 = {value} um is off the 0.005 um grid" in refusal(path)
+
+
+def test_area_rule_off_the_length_grid_accepted(rules):
+    assert rules.value("li.6") == 0.0561
+    assert not on_grid(rules.value("li.6"))
 
 
 @pytest.mark.parametrize("name", ["ubm_sh", "ubm_dh"])

@@ -4,8 +4,12 @@ import sys
 import time
 from pathlib import Path
 
+from ubmorph import licon9
 from ubmorph.layout.cell import LIBRARY, build_layout
-from ubmorph.rules import load_rules
+from ubmorph.layout.compact import CompactionError
+from ubmorph.layout.place import PlaceError
+from ubmorph.layout.route import RouteError
+from ubmorph.rules import RuleError, load_rules
 from ubmorph.source import ROOT, SourceError, load_source
 from ubmorph.writers.cdl import write_cdl
 from ubmorph.writers.gds import write_gds
@@ -13,13 +17,31 @@ from ubmorph.writers.lef import write_lef
 from ubmorph.writers.verilog import write_verilog
 
 VIEWS = ("lef", "cdl", "verilog")
-SUFFIX = {"lef": ".lef", "cdl": ".cdl", "verilog": ".v"}
+SUFFIX = {"gds": ".gds", "lef": ".lef", "cdl": ".cdl", "verilog": ".v"}
+STAGES = ((PlaceError, "place"), (RouteError, "route"), (CompactionError, "compaction"))
+
+
+class BuildError(Exception):
+    pass
+
+
+def layout_of(cell, rules, template, out):
+    """The cell's layout; on a layout error its old views are removed, so that none is taken for current."""
+    try:
+        return build_layout(cell, rules, template)
+    except tuple(kind for kind, stage in STAGES) as error:
+        name = f"{LIBRARY[template]}__{cell.name}"
+        for view, suffix in SUFFIX.items():
+            (out / view / f"{name}{suffix}").unlink(missing_ok=True)
+        stage = next(stage for kind, stage in STAGES if isinstance(error, kind))
+        cause = " ".join(str(error).split())
+        raise BuildError(f"{name}: {stage}: {cause}") from error
 
 
 def sources(names):
     folder = ROOT / "cells"
     if names:
-        return [folder / f"{name}.toml" for name in names]
+        return [Path(name) if name.endswith(".toml") else folder / f"{name}.toml" for name in names]
     return sorted(folder.glob("*.toml"))
 
 
@@ -32,7 +54,7 @@ def build(arguments):
         cell = load_source(path, rules)
         for template in arguments.templates:
             start = time.perf_counter()
-            layout = build_layout(cell, rules, template)
+            layout = layout_of(cell, rules, template, out)
             write_gds(layout, rules, out / "gds" / f"{layout.name}.gds")
             write_lef(layout, cell, layout.template["site"], out / "lef" / f"{layout.name}.lef")
             write_cdl(cell, LIBRARY[template], template, out / "cdl" / f"{layout.name}.cdl")
@@ -56,11 +78,15 @@ def views(arguments):
             print(f"{view}/{built.name}")
 
 
+def check_licon9(arguments):
+    return licon9.main(arguments.gds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ubmorph")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="build cells and their views into the build folder")
-    command.add_argument("cells", nargs="*")
+    command.add_argument("cells", nargs="*", help="base names under cells/, or paths of sources")
     command.add_argument("--templates", nargs="+", default=["sh"], choices=sorted(LIBRARY))
     command.add_argument("--out", default=str(ROOT / "build"))
     command.add_argument("--explain", action="store_true", help="print the critical path of each width")
@@ -68,13 +94,16 @@ def main(argv=None):
     command = commands.add_parser("views", help="copy built LEF, CDL and Verilog into the committed folders")
     command.add_argument("--out", default=str(ROOT / "build"))
     command.set_defaults(run=views)
+    command = commands.add_parser("licon9", help="poly contacts against psdm in built GDS files")
+    command.add_argument("gds", nargs="*")
+    command.set_defaults(run=check_licon9)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except SourceError as error:
+        status = arguments.run(arguments)
+    except (SourceError, RuleError, BuildError) as error:
         print(f"ubmorph: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

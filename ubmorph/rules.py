@@ -21,6 +21,17 @@ class Rules:
         for name in ("ubm_sh", "ubm_dh"):
             self.template(name)
 
+        # every length rule in whole grid steps, converted once
+        self.step_counts = {}
+        for name, entry in self.rules.items():
+            if entry.get("unit") == "um2":
+                continue
+            value = self._need(entry, "value", f"rule.{name}.")
+            count = round(value / self.grid)
+            if abs(count * self.grid - value) > 1e-9:
+                raise RuleError(f"{self.path}: rule {name} = {value} um is off the {self.grid} um grid")
+            self.step_counts[name] = count
+
     def _need(self, table, key, where):
         if key not in table:
             raise RuleError(f"{self.path}: missing key {where}{key}")
@@ -31,6 +42,19 @@ class Rules:
         if entry is None or "value" not in entry:
             raise RuleError(f"{self.path}: no rule {name}")
         return entry["value"]
+
+    def steps(self, name):
+        if name not in self.step_counts:
+            self.value(name)
+            raise RuleError(f"{self.path}: rule {name} is an area, not a length")
+        return self.step_counts[name]
+
+    def to_steps(self, value, what=""):
+        """A derived length in whole grid steps; a value off the grid is refused."""
+        count = round(value / self.grid)
+        if abs(count * self.grid - value) > 1e-9:
+            raise RuleError(f"{what or value} = {value} um is off the {self.grid} um grid")
+        return count
 
     def device(self, kind):
         if kind not in self.devices:

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from ubmorph.layout.compact import CompactionError, Graph, Shape, round_up
+from ubmorph.layout.compact import CompactionError, Graph, Shape, diagonal_steps, round_up
 from ubmorph.layout.place import place
 from ubmorph.layout.route import Channel, Terminal, Wire
 from ubmorph.source import SUPPLIES
@@ -37,6 +37,7 @@ class Builder:
         self.template = rules.template(self.library)
         self.name = f"{self.library}__{cell.name}"
         self.rule = rules.value
+        self.step = rules.steps
         self.graph = Graph(rules.grid)
         self.count = 0
         half = self.template["halves"][0]
@@ -71,7 +72,7 @@ class Builder:
             low = self.pdiff_edge - width + enclosure
         count = math.floor(round((high - low + space) / (size + space), 6))
         if count < 1:
-            raise CompactionError(f"{self.name}: a {width} um {row} device has no room for a contact")
+            raise CompactionError(f"a {width} um {row} device has no room for a contact")
         if row == "n":
             return [(snap(low + k * (size + space)), snap(low + k * (size + space) + size)) for k in range(count)]
         return [(snap(high - k * (size + space) - size), snap(high - k * (size + space))) for k in reversed(range(count))]
@@ -96,7 +97,7 @@ class Builder:
                 if row == "n":
                     low = max(low, self.ndiff_edge + height + self.rule("licon.14") + half)
                 else:
-                    high = min(high, self.pdiff_edge - height - self.rule("licon.9") - half)
+                    high = min(high, self.pdiff_edge - height - self.rule("nsd.5a") - self.rule("licon.9") - half)
         return snap(low), snap(high)
 
     # BUILD
@@ -207,7 +208,7 @@ class Builder:
         # DIFFUSION CONTACTS
         for (number, row), (net, pieces, low, high) in sorted(self.contacts.items()):
             contact = self.shape(f"licon_{row}{number}", "licon", net, pieces[0][0], pieces[-1][1], (number, number), pieces)
-            graph.width(contact, licon, "licon.1", exact=True)
+            graph.width(contact, self.step("licon.1"), "licon.1", exact=True)
             key = (number, row, ())
             reach_low, reach_high = reach.get(key, (low, high))
             strip = self.shape(f"li_{row}{number}", "li1", net, min(low, reach_low), max(high, reach_high), (number, number))
@@ -236,7 +237,7 @@ class Builder:
                 pads = gate_pads[key]
                 poly = self.shape(f"poly{number}", "poly", transistors["n"].gate,
                                   self.ndiff_edge - endcap, self.pdiff_edge + endcap, (number, number))
-                graph.width(poly, length, "poly.1a", exact=True)
+                graph.width(poly, self.length_steps(transistors["n"]), "poly.1a", exact=True)
                 parts = {"n": poly, "p": poly}
                 self.pad(number, poly, transistors["n"].gate, key, pads, reach)
             else:
@@ -250,7 +251,7 @@ class Builder:
                     else:
                         y0, y1 = min(min(pads) - pad_half, p_bottom - endcap), self.pdiff_edge + endcap
                     poly = self.shape(f"poly{row}{number}", "poly", transistors[row].gate, y0, y1, (number, number))
-                    graph.width(poly, length, "poly.1a", exact=True)
+                    graph.width(poly, self.length_steps(transistors[row]), "poly.1a", exact=True)
                     parts[row] = poly
                     self.pad(number, poly, transistors[row].gate, key, pads, reach)
                 graph.tie(parts["n"].left, parts["p"].left, 0, "poly.1a", "split gate in line")
@@ -263,17 +264,18 @@ class Builder:
                     if contact is None:
                         continue
                     if neighbour < number:
-                        graph.space(contact, parts[row], rule("licon.11a"), "licon.11a")
+                        graph.space(contact, parts[row], self.step("licon.11a"), "licon.11a")
                     else:
-                        graph.space(parts[row], contact, rule("licon.11a"), "licon.11a")
+                        graph.space(parts[row], contact, self.step("licon.11a"), "licon.11a")
 
         # DOGLEGS
         for (net, column), (low, high) in sorted(routing.jogs.items()):
             jog = self.shape(f"jog{column}", "li1", net, low, high, (column, column))
-            graph.width(jog, rule("li.1"), "li.1", exact=True)
+            graph.width(jog, self.step("li.1"), "li.1", exact=True)
             self.li1[(column, "j", ())] = jog
 
         # DIFFUSION
+        self.p_runs = []
         for row, runs in self.placement.runs.items():
             for index, (first, last) in enumerate(runs):
                 contacts = [self.licons[(n, row)] for n in range(first, last + 1) if (n, row) in self.licons]
@@ -299,18 +301,19 @@ class Builder:
                 for terminal in (terminal for name, terminal in routing.vias if name == wire.name):
                     end = self.li1[(terminal.slot, terminal.side, tuple(terminal.gate_rows))]
                     via = self.shape(f"mcon_{wire.name}", "mcon", wire.net, y - licon / 2, y + licon / 2, end.span)
-                    graph.width(via, rule("ct.1"), "ct.1", exact=True)
+                    graph.width(via, self.step("ct.1"), "ct.1", exact=True)
                     graph.tie(end.left, via.left, 0, "ct.1", "via on its branch")
                     pad = self.shape(f"m1pad_{wire.name}", "met1", wire.net, y - licon / 2 - rule("m1.4"),
                                      y + licon / 2 + rule("m1.4"), end.span)
-                    graph.enclose(pad, via, rule("m1.5"), "m1.5")
-                    graph.tie(pad.left, via.left, rule("m1.5"), "m1.5", "via pad")
+                    graph.enclose(pad, via, self.step("m1.5"), "m1.5")
+                    graph.tie(pad.left, via.left, self.step("m1.5"), "m1.5", "via pad")
                     pads.append(pad)
                 trunk = self.shape(f"m1_{wire.name}", "met1", wire.net, y - rule("m1.1") / 2, y + rule("m1.1") / 2,
                                    (first, last))
                 graph.tie(pads[0].left, trunk.left, 0, "m1.1", f"trunk {wire.name} starts on its via")
                 graph.tie(pads[-1].right, trunk.right, 0, "m1.1", f"trunk {wire.name} ends on its via")
 
+        self.implant()
         self.spacing()
 
     def pad(self, number, poly, net, key, pads, reach):
@@ -323,11 +326,12 @@ class Builder:
                               top_y + licon / 2 + rule("licon.8a"), (number, number))
         contact = self.shape(f"pc{number}", "licon", net, pad_y - licon / 2, top_y + licon / 2, (number, number),
                              [(snap(y - licon / 2), snap(y + licon / 2)) for y in sorted(set(pads))])
-        graph.width(contact, licon, "licon.1", exact=True)
-        graph.tie(poly_pad.left, contact.left, rule("licon.8"), "licon.8", "poly pad")
-        graph.tie(contact.right, poly_pad.right, rule("licon.8"), "licon.8", "poly pad")
-        graph.tie(poly.left, poly_pad.left, -round((licon + 2 * rule("licon.8") - (self.poly_length(poly))) / 2, 4),
-                  "licon.8", "pad centred on gate")
+        graph.width(contact, self.step("licon.1"), "licon.1", exact=True)
+        graph.tie(poly_pad.left, contact.left, self.step("licon.8"), "licon.8", "poly pad")
+        graph.tie(contact.right, poly_pad.right, self.step("licon.8"), "licon.8", "poly pad")
+        # an odd overhang leaves the pad half a step left of the gate centre
+        overhang = self.step("licon.1") + 2 * self.step("licon.8") - self.poly_length(poly)
+        graph.tie(poly.left, poly_pad.left, -(overhang // 2), "licon.8", "pad centred on gate")
         reach_low, reach_high = reach[key]
         lift = rule("li.5")
         low = min(reach_low, pad_y - licon / 2 - lift)
@@ -338,15 +342,18 @@ class Builder:
         graph.tie(contact.right, li.right, 0, "li.5", "li1 over poly contact")
         npc = self.shape(f"npc{number}", "npc", net, pad_y - licon / 2 - rule("npc.enclosure"),
                          top_y + licon / 2 + rule("npc.enclosure"), (number, number))
-        graph.tie(npc.left, contact.left, rule("npc.enclosure"), "npc.enclosure", "npc over poly contact")
-        graph.tie(contact.right, npc.right, rule("npc.enclosure"), "npc.enclosure", "npc over poly contact")
+        graph.tie(npc.left, contact.left, self.step("npc.enclosure"), "npc.enclosure", "npc over poly contact")
+        graph.tie(contact.right, npc.right, self.step("npc.enclosure"), "npc.enclosure", "npc over poly contact")
         self.li1[key] = li
         self.pin_shapes.setdefault(net, []).append(li)
+
+    def length_steps(self, transistor):
+        return self.rules.to_steps(transistor.l, f"{transistor.name} l")
 
     def poly_length(self, poly):
         for arc in self.graph.arcs:
             if arc.tail == poly.left and arc.head == poly.right:
-                return arc.distance
+                return arc.steps
         raise CompactionError(f"{poly.name} has no length")
 
     def diffusion(self, row, index, first, last, contacts, gates, heights):
@@ -358,86 +365,147 @@ class Builder:
         else:
             y0, y1 = self.pdiff_edge - height, self.pdiff_edge
         diff = self.shape(f"diff_{row}{index}", "diff", f"run_{row}{index}", y0, y1, (first, last))
-        graph.arc(diff.left, diff.right, rule("difftap.1"), "difftap.1", "diffusion width")
+        if row == "p":
+            self.p_runs.append(diff)
+        graph.arc(diff.left, diff.right, self.step("difftap.1"), "difftap.1", "diffusion width")
         edge = contacts[0] if contacts[0].span[0] <= gates[0].span[0] else None
         if edge is not None:
-            graph.tie(diff.left, edge.left, rule("licon.5c"), "licon.5c", "diffusion past end contact")
-        graph.arc(diff.left, gates[0].left, rule("poly.7"), "poly.7", "diffusion past gate")
+            graph.tie(diff.left, edge.left, self.step("licon.5c"), "licon.5c", "diffusion past end contact")
+        graph.arc(diff.left, gates[0].left, self.step("poly.7"), "poly.7", "diffusion past gate")
         edge = contacts[-1] if contacts[-1].span[1] >= gates[-1].span[1] else None
         if edge is not None:
-            graph.tie(edge.right, diff.right, rule("licon.5c"), "licon.5c", "diffusion past end contact")
-        graph.arc(gates[-1].right, diff.right, rule("poly.7"), "poly.7", "diffusion past gate")
+            graph.tie(edge.right, diff.right, self.step("licon.5c"), "licon.5c", "diffusion past end contact")
+        graph.arc(gates[-1].right, diff.right, self.step("poly.7"), "poly.7", "diffusion past gate")
         for contact in contacts:
-            graph.enclose(diff, contact, rule("licon.5a"), "licon.5a")
+            graph.enclose(diff, contact, self.step("licon.5a"), "licon.5a")
         if len(set(heights)) > 1:
-            raise CompactionError(f"{self.name}: row {row} run {index} mixes widths {sorted(set(heights))}; "
+            raise CompactionError(f"row {row} run {index} mixes widths {sorted(set(heights))}; "
                                   "split it with a diffusion break")
 
     # SPACING
+    def y_gap(self, first, second):
+        """Vertical clearance between two shapes in grid steps, negative where they overlap in y."""
+        gap = max(first.y0, second.y0) - min(first.y1, second.y1)
+        return round(gap / self.rules.grid)
+
     def spacing(self):
-        rule = self.rule
         pairs = {
-            ("diff", "diff"): ("difftap.3", rule("difftap.3")),
-            ("poly", "poly"): ("poly.2", rule("poly.2")),
-            ("licon", "licon"): ("licon.2", rule("licon.2")),
-            ("li1", "li1"): ("li.3", rule("li.3")),
-            ("mcon", "mcon"): ("ct.2", rule("ct.2")),
-            ("met1", "met1"): ("m1.2", rule("m1.2")),
-            ("npc", "npc"): ("npc.1", rule("npc.1")),
+            "diff": "difftap.3",
+            "poly": "poly.2",
+            "licon": "licon.2",
+            "li1": "li.3",
+            "mcon": "ct.2",
+            "met1": "m1.2",
+            "npc": "npc.1",
         }
         shapes = list(self.graph.shapes.values())
         by_layer = {}
         for shape in shapes:
             by_layer.setdefault(shape.layer, []).append(shape)
-        for (layer_a, layer_b), (name, distance) in pairs.items():
-            group = by_layer.get(layer_a, [])
+        for layer, name in pairs.items():
+            distance = self.step(name)
+            group = by_layer.get(layer, [])
             for first in group:
                 for second in group:
                     if first is second:
                         continue
-                    gap = max(first.y0, second.y0) - min(first.y1, second.y1)
-                    if gap >= distance - 1e-9:
+                    gap = self.y_gap(first, second)
+                    if gap >= distance:
                         continue
                     if first.span[1] < second.span[0]:
-                        if layer_a == "npc" and gap < 0:
+                        if layer == "npc" and gap < 0:
                             # overlapping npc squares of neighbouring pads merge into one strip
                             continue
                         self.graph.space(first, second, distance, name)
                     elif second.span[1] < first.span[0]:
                         continue
                     elif first.net != second.net and first.name < second.name:
-                        raise CompactionError(f"{self.name}: {first.name} ({first.net}) and {second.name} "
-                                              f"({second.net}) share a column on {layer_a} within {distance} um")
+                        raise CompactionError(f"{first.name} ({first.net}) and {second.name} ({second.net}) "
+                                              f"share a column on {layer} within {self.rule(name)} um")
 
-        # poly contact and poly pad against diffusion of other columns
+        # poly contacts against diffusion of other columns, and against psdm (licon.9) along the diagonal
+        to_pdiff = self.step("licon.9") + self.step("nsd.5a")
         for pad in by_layer.get("licon", []):
             if not pad.name.startswith("pc"):
                 continue
             for diff in by_layer.get("diff", []):
-                limit = rule("licon.9") if diff.name.startswith("diff_p") else rule("licon.14")
-                gap = max(pad.y0, diff.y0) - min(pad.y1, diff.y1)
-                if gap >= limit - 1e-9:
-                    continue
-                if pad.span[1] < diff.span[0]:
-                    self.graph.space(pad, diff, limit, "licon.14")
-                elif diff.span[1] < pad.span[0]:
-                    self.graph.space(diff, pad, limit, "licon.14")
-                else:
-                    raise CompactionError(f"{self.name}: {pad.name} sits {gap:.3f} um from {diff.name}")
+                name, limit = ("licon.9", to_pdiff) if diff.name.startswith("diff_p") else ("licon.14", self.step("licon.14"))
+                self.keep_apart(pad, diff, limit, name, diagonal=False)
+            for implant in by_layer.get("psdm", []):
+                self.keep_apart(pad, implant, self.step("licon.9"), "licon.9", diagonal=True)
+
+    def keep_apart(self, pad, other, limit, name, diagonal):
+        gap = self.y_gap(pad, other)
+        if gap >= limit:
+            return
+        distance = diagonal_steps(limit, gap) if diagonal and gap > 0 else limit
+        if pad.span[1] < other.span[0]:
+            self.graph.space(pad, other, distance, name)
+        elif other.span[1] < pad.span[0]:
+            self.graph.space(other, pad, distance, name)
+        else:
+            raise CompactionError(f"{pad.name} sits {self.graph.um(gap):.3f} um from {other.name}, under {name}")
+
+    # PSDM
+    def implant(self):
+        """psdm per cell: one piece over each p run, raised to the run's own diffusion, joined at the breaks.
+
+        For an implant width from each cell edge psdm stays at the template's level, because the cell's
+        outline is an edge of psdm when the cell stands alone and a step inside that width breaks nsd.1.
+        """
+        graph = self.graph
+        enclosure = self.step("nsd.5a")
+        width = self.step("nsd.1")
+        floor, top = self.template["psdm"][0]
+        pieces = []
+        for diff in self.p_runs:
+            piece = self.shape("psdm_run", "psdm", None, diff.y0 - self.rule("nsd.5a"), top, diff.span)
+            graph.tie(piece.left, diff.left, enclosure, "nsd.5a", "psdm encloses p diffusion")
+            graph.tie(diff.right, piece.right, enclosure, "nsd.5a", "psdm encloses p diffusion")
+            if pieces:
+                before = pieces[-1]
+                join = self.shape("psdm_join", "psdm", None, max(before.y0, piece.y0), top,
+                                  (before.span[1] + 1, piece.span[0] - 1))
+                graph.tie(before.right, join.left, 0, "nsd.5a", "psdm joined across a break")
+                graph.tie(join.right, piece.left, 0, "nsd.5a", "psdm joined across a break")
+            pieces.append(piece)
+        self.psdm_right = None
+        if not pieces:
+            return
+
+        # left edge: from the edge to the first run or an implant width, whichever is further
+        left = self.shape("psdm_left", "psdm", None, floor, top, (-1, -1))
+        graph.tie("LEFT", left.left, 0, "nsd.1", "psdm at the cell edge")
+        graph.arc(left.left, left.right, width, "nsd.1", "psdm at the template level by the cell edge")
+        graph.arc(pieces[0].left, left.right, 0, "nsd.1", "psdm at the cell edge reaches the first run")
+
+        # right edge: an implant width back from the edge, and the last run's level carried up to it
+        columns = len(self.placement.slots)
+        right = self.shape("psdm_right", "psdm", None, floor, top, (columns, columns))
+        graph.tie(right.left, "RIGHT", width, "nsd.1", "psdm at the template level by the cell edge")
+        graph.arc(right.left, right.right, width, "nsd.1", "psdm at the template level by the cell edge")
+        last = pieces[-1]
+        tail = self.shape("psdm_tail", "psdm", None, last.y0, top, (last.span[1] + 1, columns))
+        graph.tie(last.right, tail.left, 0, "nsd.5a", "psdm carried to the cell edge")
+        graph.arc(tail.left, tail.right, 0, "nsd.5a", "psdm carried to the cell edge")
+        graph.arc(right.left, tail.right, 0, "nsd.5a", "psdm carried to the cell edge")
+        self.psdm_right = right
 
     def finish(self):
         graph = self.graph
-        rule = self.rule
-        margins = {"diff": rule("difftap.3") / 2, "poly": rule("poly.2") / 2, "licon": rule("licon.2") / 2,
-                   "li1": rule("li.3") / 2, "mcon": rule("ct.2") / 2, "met1": rule("m1.2") / 2,
-                   "npc": rule("npc.1") / 2}
+        margins = {"diff": "difftap.3", "poly": "poly.2", "licon": "licon.2", "li1": "li.3", "mcon": "ct.2",
+                   "met1": "m1.2", "npc": "npc.1"}
         for shape in graph.shapes.values():
-            margin = math.ceil(round(margins[shape.layer] / self.rules.grid, 6)) * self.rules.grid
-            graph.arc("LEFT", shape.left, round(margin, 4), "boundary", f"{shape.layer} half spacing to the cell edge")
-            graph.arc(shape.right, "RIGHT", round(margin, 4), "boundary", f"{shape.layer} half spacing to the cell edge")
+            if shape.layer == "psdm":
+                continue
+            margin = (self.step(margins[shape.layer]) + 1) // 2
+            graph.arc("LEFT", shape.left, margin, "boundary", f"{shape.layer} half spacing to the cell edge")
+            graph.arc(shape.right, "RIGHT", margin, "boundary", f"{shape.layer} half spacing to the cell edge")
         raw = graph.solve()
         site = self.template["site_width"]
         width = round_up(raw, site)
+        if self.psdm_right is not None:
+            self.psdm_right.x1 = width
         return raw, width
 
 
@@ -469,8 +537,8 @@ def build_layout(cell, rules, template="sh"):
     builder = Builder(cell, rules, template)
     raw, width = builder.build()
     tpl = builder.template
-    shapes = list(builder.graph.shapes.values())
-    fixed = template_shapes(tpl, width, rules)
+    shapes = [shape for shape in builder.graph.shapes.values() if shape.x1 > shape.x0 or shape.layer != "psdm"]
+    fixed = [shape for shape in template_shapes(tpl, width, rules) if shape[0] != "psdm"]
     for box in npc_clusters(shapes, rules.value("npc.1")):
         for shape in shapes:
             if shape.layer != "diff":
@@ -479,7 +547,7 @@ def build_layout(cell, rules, template="sh"):
                 continue
             gap = max(box[1], shape.y0) - min(box[3], shape.y1)
             if gap < rules.value("npc.gate") - 1e-9:
-                raise CompactionError(f"{builder.name}: npc over the poly contacts comes {gap:.3f} um from a gate")
+                raise CompactionError(f"npc over the poly contacts comes {gap:.3f} um from a gate")
         fixed.append(("npc", *box))
 
     pins = {}
@@ -487,7 +555,7 @@ def build_layout(cell, rules, template="sh"):
     for port in cell.inputs + cell.outputs:
         candidates = [shape for shape in builder.pin_shapes.get(port, []) if shape.layer == "li1"]
         if not candidates:
-            raise CompactionError(f"{builder.name}: port {port} has no li1 shape for its pin")
+            raise CompactionError(f"port {port} has no li1 shape for its pin")
         best = max(candidates, key=lambda shape: ((shape.x1 - shape.x0) * (shape.y1 - shape.y0), -shape.x0))
         pins[port] = [("li1", best.x0, best.y0, best.x1, best.y1)]
         labels.append(("li1", port, snap((best.x0 + best.x1) / 2), snap((best.y0 + best.y1) / 2)))

@@ -37,13 +37,25 @@ class Shape:
 class Arc:
     tail: str
     head: str
-    distance: float
+    steps: int
     rule: str
     about: str
 
 
+def diagonal_steps(distance, dy):
+    """Least whole x offset n, in grid steps, with n^2 + dy^2 >= distance^2."""
+    if dy >= distance:
+        return 0
+    need = distance * distance - dy * dy
+    n = math.isqrt(need)
+    return n if n * n == need else n + 1
+
+
 class Graph:
-    """One x-constraint graph per cell: an arc tail -> head of distance d means x(head) >= x(tail) + d."""
+    """One x-constraint graph per cell, in whole grid steps.
+
+    An arc tail -> head of n steps means x(head) >= x(tail) + n.
+    """
 
     def __init__(self, grid):
         self.grid = grid
@@ -56,8 +68,10 @@ class Graph:
         self.shapes[shape.name] = shape
         return shape
 
-    def arc(self, tail, head, distance, rule, about=""):
-        self.arcs.append(Arc(tail, head, round(distance, 6), rule, about))
+    def arc(self, tail, head, steps, rule, about=""):
+        if not isinstance(steps, int) or isinstance(steps, bool):
+            raise CompactionError(f"{rule} {about}: {steps!r} is not a whole number of grid steps")
+        self.arcs.append(Arc(tail, head, steps, rule, about))
 
     def tie(self, first, second, offset, rule, about=""):
         self.arc(first, second, offset, rule, about)
@@ -73,22 +87,25 @@ class Graph:
         self.arc(outer.left, inner.left, margin, rule, f"{outer.name} encloses {inner.name}")
         self.arc(inner.right, outer.right, margin, rule, f"{outer.name} encloses {inner.name}")
 
-    def space(self, first, second, distance, rule):
-        self.arc(first.right, second.left, distance, rule, f"{first.name} to {second.name}")
+    def space(self, first, second, steps, rule):
+        self.arc(first.right, second.left, steps, rule, f"{first.name} to {second.name}")
+
+    def um(self, steps):
+        return round(steps * self.grid, 4)
 
     def solve(self):
         graph = nx.DiGraph()
         graph.add_node(LEFT)
         graph.add_node(RIGHT)
         for shape in self.shapes.values():
-            graph.add_edge(LEFT, shape.left, weight=0.0, rule="boundary", about="")
-            graph.add_edge(shape.right, RIGHT, weight=0.0, rule="boundary", about="")
+            graph.add_edge(LEFT, shape.left, weight=0, rule="boundary", about="")
+            graph.add_edge(shape.right, RIGHT, weight=0, rule="boundary", about="")
         for arc in self.arcs:
             old = graph.get_edge_data(arc.tail, arc.head)
-            if old is None or -old["weight"] < arc.distance:
-                graph.add_edge(arc.tail, arc.head, weight=-arc.distance, rule=arc.rule, about=arc.about)
+            if old is None or -old["weight"] < arc.steps:
+                graph.add_edge(arc.tail, arc.head, weight=-arc.steps, rule=arc.rule, about=arc.about)
 
-        # longest path as shortest path over negated distances; a positive cycle is an infeasible set of rules
+        # longest path as shortest path over negated steps; a positive cycle is a set of rules that cannot all hold
         try:
             predecessors, distances = nx.bellman_ford_predecessor_and_distance(graph, LEFT)
         except nx.NetworkXUnbounded:
@@ -96,23 +113,17 @@ class Graph:
             steps = []
             for tail, head in zip(cycle, cycle[1:]):
                 data = graph.get_edge_data(tail, head)
-                steps.append(f"{data['rule']} {-data['weight']:+.3f} {data['about'] or tail + ' -> ' + head}")
+                steps.append(f"{data['rule']} {self.um(-data['weight']):+.3f} {data['about'] or tail + ' -> ' + head}")
             raise CompactionError("the rules cannot all hold, around this cycle: " + "; ".join(steps))
 
-        position = {node: -value for node, value in distances.items()}
+        self.position = {node: -value for node, value in distances.items()}
         for shape in self.shapes.values():
-            shape.x0 = self._snap(position[shape.left])
-            shape.x1 = self._snap(position[shape.right])
-        self.position = position
-        self.width_um = self._snap(position[RIGHT])
+            shape.x0 = self.um(self.position[shape.left])
+            shape.x1 = self.um(self.position[shape.right])
+        self.width_steps = self.position[RIGHT]
+        self.width_um = self.um(self.width_steps)
         self.critical = self._trace(graph, predecessors)
         return self.width_um
-
-    def _snap(self, value):
-        steps = round(value / self.grid)
-        if abs(steps * self.grid - value) > 1e-6:
-            raise CompactionError(f"position {value} is off the {self.grid} um grid")
-        return round(steps * self.grid, 4)
 
     def _trace(self, graph, predecessors):
         chain = []
@@ -129,10 +140,10 @@ class Graph:
 
     def explain(self):
         lines = []
-        for tail, head, distance, rule, about in self.critical:
-            if distance == 0 and rule == "boundary":
+        for tail, head, steps, rule, about in self.critical:
+            if steps == 0 and rule == "boundary":
                 continue
-            lines.append(f"{rule:12s} {distance:+.3f}  {about or tail + ' -> ' + head}")
+            lines.append(f"{rule:12s} {self.um(steps):+.3f}  {about or tail + ' -> ' + head}")
         return lines
 
 

@@ -33,13 +33,13 @@ class Placement:
 def _physical(cell, device, template):
     size = device.sizes[template]
     if size.nf > 1:
-        raise PlaceError(f"{cell.name}: {device.name} has {size.nf} fingers; the placer draws one finger per "
+        raise PlaceError(f"{device.name} has {size.nf} fingers; the placer draws one finger per "
                          "device so far, so list the fingers as devices of their own")
     parts = device.expanded(template)
     return [(part, size) for part in parts]
 
 
-def _orient(row, run, cell_name, before=None):
+def _orient(row, run, before=None):
     """Chains the devices of one diffusion run so that neighbours share a net.
 
     A lone device turns its net shared with the contact before the break towards that break.
@@ -54,7 +54,7 @@ def _orient(row, run, cell_name, before=None):
                 following = run[1][0]
                 shared = [net for net in ends if net in (following.d, following.s)]
                 if not shared:
-                    raise PlaceError(f"{cell_name}: row {row}: {part.name} and {following.name} share no net")
+                    raise PlaceError(f"row {row}: {part.name} and {following.name} share no net")
                 right = shared[0]
             else:
                 right = part.d
@@ -62,7 +62,7 @@ def _orient(row, run, cell_name, before=None):
         else:
             left = chain[-1].right
             if left not in ends:
-                raise PlaceError(f"{cell_name}: row {row}: {chain[-1].name} and {part.name} share no net")
+                raise PlaceError(f"row {row}: {chain[-1].name} and {part.name} share no net")
             right = part.s if left == part.d else part.d
         chain.append(Transistor(part.name, part.type, part.g, left, right, size.w, size.l))
     return chain
@@ -83,7 +83,7 @@ def _row_items(cell, row, template):
     for number, run in enumerate(runs):
         if number:
             items.append(("B", None))
-        chain = _orient(row, run, cell.name, items[-2][1] if items else None)
+        chain = _orient(row, run, items[-2][1] if items else None)
         items.append(("C", chain[0].left))
         for transistor in chain:
             items.append(("G", transistor))
@@ -110,7 +110,7 @@ def place(cell, template):
     rows = {row: _row_items(cell, row, template) for row in ("n", "p")}
     split = {row: _between_gates(rows[row]) for row in rows}
     if len(split["n"][0]) != len(split["p"][0]):
-        raise PlaceError(f"{cell.name}: rows n and p have {len(split['n'][0])} and {len(split['p'][0])} gates; "
+        raise PlaceError(f"rows n and p have {len(split['n'][0])} and {len(split['p'][0])} gates; "
                          "the placer aligns gates column by column")
 
     slots = []

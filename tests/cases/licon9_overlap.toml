@@ -1,0 +1,10 @@
+about = "poly contact reaching into psdm"
+
+[rectangles]
+poly = [[0.0, 0.0, 0.33, 0.27]]
+licon = [[0.08, 0.05, 0.25, 0.22]]
+psdm = [[-0.2, 0.15, 0.6, 0.8]]
+
+[[finding]]
+at = [0.165, 0.135]
+overlaps = true

@@ -10,7 +10,7 @@ On a fresh machine, two commands are needed:
 
 ```sh
 make          # creates .venv (gdstk, networkx, pytest from PyPI) and builds every cell and view into build/
-make check    # unit tests, rebuild, then signoff run signoff/ubmorph.toml, whole
+make check    # unit tests, rebuild, our licon.9 check, then signoff run signoff/ubmorph.toml, whole
 ```
 
 `signoff` is a tool that the project needs but does not install. It is on PATH on the project's machines. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed has a row in signoff/pending, together with the reason it is still open.
@@ -22,6 +22,10 @@ make check    # unit tests, rebuild, then signoff run signoff/ubmorph.toml, whol
 | iverilog, yosys | signoff's checks of the Verilog models and Liberty |
 | signoff | sign-off, with Magic, Netgen, KLayout and ngspice under it |
 | sky130A | the kit, under $PDK_ROOT |
+
+The kit's licon.9 keeps every poly contact 0.11 um from psdm, and neither of signoff's decks checks it as written, so `make check` runs our own check first (`python -m ubmorph licon9 build/gds/*.gds`). It lists every poly contact that overlaps psdm or comes closer than 0.11 um, and fails on any.
+
+A layout that cannot be built stops `ubmorph build` with one line that names the cell, the stage (place, route or compaction) and the cause, exit status 1, and the cell's old views in build/ removed. `ubmorph build` also takes the path of a source instead of a base name.
 
 The committed views in lef/, cdl/ and verilog/ must equal a rebuild, which signoff's rebuilt check enforces. After a change to a source, the rule table or the generator, `make views` rebuilds and copies the new LEF, CDL and Verilog into those folders. To see why a cell has its width, `python -m ubmorph build CELL --explain` prints the chain of rules along the critical path of the compaction (for example `.venv/bin/python -m ubmorph build fa_cx_1 --explain`).
 
