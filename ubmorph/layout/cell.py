@@ -314,6 +314,7 @@ class Builder:
                 graph.tie(pads[-1].right, trunk.right, 0, "m1.1", f"trunk {wire.name} ends on its via")
 
         self.implant()
+        self.npc_runs()
         self.spacing()
 
     def pad(self, number, poly, net, key, pads, reach):
@@ -370,17 +371,26 @@ class Builder:
         graph.arc(diff.left, diff.right, self.step("difftap.1"), "difftap.1", "diffusion width")
         edge = contacts[0] if contacts[0].span[0] <= gates[0].span[0] else None
         if edge is not None:
-            graph.tie(diff.left, edge.left, self.step("licon.5c"), "licon.5c", "diffusion past end contact")
+            rule_name = self.end_enclosure(diff, edge)
+            graph.tie(diff.left, edge.left, self.step(rule_name), rule_name, "diffusion past end contact")
         graph.arc(diff.left, gates[0].left, self.step("poly.7"), "poly.7", "diffusion past gate")
         edge = contacts[-1] if contacts[-1].span[1] >= gates[-1].span[1] else None
         if edge is not None:
-            graph.tie(edge.right, diff.right, self.step("licon.5c"), "licon.5c", "diffusion past end contact")
+            rule_name = self.end_enclosure(diff, edge)
+            graph.tie(edge.right, diff.right, self.step(rule_name), rule_name, "diffusion past end contact")
         graph.arc(gates[-1].right, diff.right, self.step("poly.7"), "poly.7", "diffusion past gate")
         for contact in contacts:
             graph.enclose(diff, contact, self.step("licon.5a"), "licon.5a")
         if len(set(heights)) > 1:
             raise CompactionError(f"row {row} run {index} mixes widths {sorted(set(heights))}; "
                                   "split it with a diffusion break")
+
+    def end_enclosure(self, diff, contact):
+        """licon.5c asks 0.06 um on one pair of opposite sides, so an end contact with that much diffusion
+        above and below it takes only the 0.04 um of licon.5a in x."""
+        below = round((contact.y0 - diff.y0) / self.rules.grid)
+        above = round((diff.y1 - contact.y1) / self.rules.grid)
+        return "licon.5a" if min(below, above) >= self.step("licon.5c") else "licon.5c"
 
     # SPACING
     def y_gap(self, first, second):
@@ -413,10 +423,10 @@ class Builder:
                     if gap >= distance:
                         continue
                     if first.span[1] < second.span[0]:
-                        if layer == "npc" and gap < 0:
-                            # overlapping npc squares of neighbouring pads merge into one strip
+                        if layer == "npc" and (first.name, second.name) in self.npc_merged:
                             continue
-                        self.graph.space(first, second, distance, name)
+                        reach = diagonal_steps(distance, gap) if gap > 0 else distance
+                        self.graph.space(first, second, reach, name)
                     elif second.span[1] < first.span[0]:
                         continue
                     elif first.net != second.net and first.name < second.name:
@@ -430,21 +440,49 @@ class Builder:
                 continue
             for diff in by_layer.get("diff", []):
                 name, limit = ("licon.9", to_pdiff) if diff.name.startswith("diff_p") else ("licon.14", self.step("licon.14"))
-                self.keep_apart(pad, diff, limit, name, diagonal=False)
+                self.keep_apart(pad, diff, limit, name)
             for implant in by_layer.get("psdm", []):
-                self.keep_apart(pad, implant, self.step("licon.9"), "licon.9", diagonal=True)
+                self.keep_apart(pad, implant, self.step("licon.9"), "licon.9")
 
-    def keep_apart(self, pad, other, limit, name, diagonal):
+    def keep_apart(self, pad, other, limit, name):
         gap = self.y_gap(pad, other)
         if gap >= limit:
             return
-        distance = diagonal_steps(limit, gap) if diagonal and gap > 0 else limit
+        distance = diagonal_steps(limit, gap) if gap > 0 else limit
         if pad.span[1] < other.span[0]:
             self.graph.space(pad, other, distance, name)
         elif other.span[1] < pad.span[0]:
             self.graph.space(other, pad, distance, name)
         else:
             raise CompactionError(f"{pad.name} sits {self.graph.um(gap):.3f} um from {other.name}, under {name}")
+
+    # NPC
+    def npc_runs(self):
+        """Neighbouring poly contacts share one npc box while that box keeps npc.4 from every diffusion
+        under it, so staggered contacts get no npc.1 arc between them."""
+        shapes = sorted((shape for shape in self.graph.shapes.values() if shape.layer == "npc"),
+                        key=lambda shape: shape.span[0])
+        margin = self.rule("npc.gate")
+        self.npc_chains = []
+        self.npc_merged = set()
+        for shape in shapes:
+            chain = self.npc_chains[-1] if self.npc_chains else None
+            if chain is not None:
+                low = min(item.y0 for item in chain + [shape])
+                high = max(item.y1 for item in chain + [shape])
+                first = chain[0].span[0]
+                clear = True
+                for number in range(first, shape.span[1] + 1):
+                    for row, width in self.diffusion_height.get(number, {}).items():
+                        if row == "n" and low - (self.ndiff_edge + width) < margin - 1e-9:
+                            clear = False
+                        if row == "p" and (self.pdiff_edge - width) - high < margin - 1e-9:
+                            clear = False
+                if clear:
+                    self.npc_merged.update((item.name, shape.name) for item in chain)
+                    chain.append(shape)
+                    continue
+            self.npc_chains.append([shape])
 
     # PSDM
     def implant(self):
@@ -510,27 +548,6 @@ class Builder:
 
 
 # TEMPLATE AND VIEWS
-def npc_clusters(shapes, spacing):
-    """Poly-contact npc squares closer than npc spacing are drawn as their common bounding box."""
-    boxes = [[shape.x0, shape.y0, shape.x1, shape.y1] for shape in shapes if shape.layer == "npc"]
-    merged = True
-    while merged:
-        merged = False
-        for first in range(len(boxes)):
-            for second in range(first + 1, len(boxes)):
-                a, b = boxes[first], boxes[second]
-                gap_x = max(a[0], b[0]) - min(a[2], b[2])
-                gap_y = max(a[1], b[1]) - min(a[3], b[3])
-                if gap_x < spacing - 1e-9 and gap_y < spacing - 1e-9:
-                    boxes[first] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
-                    del boxes[second]
-                    merged = True
-                    break
-            if merged:
-                break
-    return boxes
-
-
 def build_layout(cell, rules, template="sh"):
     if cell.kind != "logic":
         return build_spacer(cell, rules, template)
@@ -539,7 +556,9 @@ def build_layout(cell, rules, template="sh"):
     tpl = builder.template
     shapes = [shape for shape in builder.graph.shapes.values() if shape.x1 > shape.x0 or shape.layer != "psdm"]
     fixed = [shape for shape in template_shapes(tpl, width, rules) if shape[0] != "psdm"]
-    for box in npc_clusters(shapes, rules.value("npc.1")):
+    for chain in builder.npc_chains:
+        box = [min(shape.x0 for shape in chain), min(shape.y0 for shape in chain),
+               max(shape.x1 for shape in chain), max(shape.y1 for shape in chain)]
         for shape in shapes:
             if shape.layer != "diff":
                 continue
