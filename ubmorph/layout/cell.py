@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from ubmorph.layout.compact import CompactionError, Graph, Shape, diagonal_steps, round_up
 from ubmorph.layout.place import place
-from ubmorph.layout.route import Channel, Terminal, Wire
+from ubmorph.layout.route import Channel, RouteError, Terminal, Wire
 from ubmorph.source import SUPPLIES
 
 LIBRARY = {"sh": "ubm_sh", "dh": "ubm_dh"}
@@ -29,7 +29,8 @@ def snap(value, grid=0.005):
 class Builder:
     """Turns one cell source into compacted geometry for one template."""
 
-    def __init__(self, cell, rules, template="sh"):
+    def __init__(self, cell, rules, template="sh", split=None):
+        self.split = dict(split or {})
         self.cell = cell
         self.rules = rules
         self.key = template
@@ -149,18 +150,20 @@ class Builder:
             by_net.setdefault(terminal.net, []).append(terminal)
         wires = []
         fixed = []
+        self.lone_windows = {}
         for net, group in sorted(by_net.items()):
             if net in SUPPLIES:
                 fixed.extend(group)
             elif len(group) == 1:
                 terminal = group[0]
                 if terminal.side == "g":
+                    self.lone_windows[terminal.slot] = (terminal.low, terminal.high)
                     y = snap((terminal.low + terminal.high) / 2)
                     half = self.rule("li.1") / 2
                     terminal = Terminal(net, terminal.slot, "g", y - half, y + half, terminal.gate_rows)
                 fixed.append(terminal)
             else:
-                wires.append(Wire(net, net, group))
+                wires.extend(row_split(net, group, self.split.get(net, "")))
 
         channel = Channel(self.template["tracks"], self.rule("li.3"),
                           2 * (self.rule("ct.1") / 2 + self.rule("m1.4")) + self.rule("m1.2"),
@@ -173,6 +176,51 @@ class Builder:
         self.contacts = contacts
         self.draw(slots, routing)
         return self.finish()
+
+    def pad_pitch(self):
+        """Least centre distance in y of poly contacts on neighbouring gates at the contacted pitch."""
+        rule = self.rule
+        licon = rule("licon.1")
+        length = min(device["min_l"] for device in self.rules.devices.values())
+        pitch = length + 2 * rule("licon.11a") + licon
+        gap = self.rules.to_steps(pitch - licon - 2 * rule("licon.8"), "poly pad gap")
+        rise = diagonal_steps(self.step("poly.2"), gap)
+        return round(licon + 2 * rule("licon.8a") + rise * self.rules.grid, 4)
+
+    def stagger(self, routing, reach, gate_pads):
+        """Poly contacts of shared gates take one of two heights, alternating along each run of gates
+        one contact apart, and li1 joins each contact to its tracks."""
+        tracks = routing.tracks
+        half = self.rule("li.1") / 2
+        pad_half = self.rule("licon.1") / 2 + self.rule("li.5")
+        pitch = self.pad_pitch()
+        heights = {}
+        windows = dict(self.lone_windows)
+        for terminal in routing.fixed:
+            if terminal.side == "g" and terminal.gate_rows == ("n", "p"):
+                heights.setdefault(terminal.slot, [])
+        for wire in routing.wires:
+            for terminal in wire.terminals:
+                if terminal.side == "g" and terminal.gate_rows == ("n", "p"):
+                    heights.setdefault(terminal.slot, []).append(tracks[wire.track])
+                    windows[terminal.slot] = (terminal.low, terminal.high)
+        previous = None
+        for slot in sorted(heights):
+            low, high = windows[slot]
+            candidates = [low] + ([round(low + pitch, 4)] if low + pitch <= high + 1e-9 else [])
+            ys = heights[slot]
+            target = sum(ys) / len(ys) if ys else low
+            choice = min(candidates, key=lambda height: (abs(height - target), height))
+            if previous is not None and slot - previous[0] == 2 and abs(choice - previous[1]) < pitch - 1e-9:
+                others = [height for height in candidates if abs(height - previous[1]) >= pitch - 1e-9]
+                if others:
+                    choice = others[0]
+            choice = snap(choice)
+            previous = (slot, choice)
+            key = (slot, "g", ("n", "p"))
+            gate_pads[key] = [choice]
+            reach[key] = (min([choice - pad_half] + [y - half for y in ys]),
+                          max([choice + pad_half] + [y + half for y in ys]))
 
     def draw(self, slots, routing):
         graph = self.graph
@@ -198,6 +246,7 @@ class Builder:
                 key = (terminal.slot, terminal.side, terminal.gate_rows)
                 reach[key] = (terminal.low, terminal.high)
                 gate_pads[key] = [snap((terminal.low + terminal.high) / 2)]
+        self.stagger(routing, reach, gate_pads)
 
         self.anchor = {}
         self.licons = {}
@@ -547,12 +596,59 @@ class Builder:
         return raw, width
 
 
+def splittable(builder):
+    nets = {}
+    for wire in builder.routing.wires:
+        for terminal in wire.terminals:
+            nets.setdefault(wire.net, []).append(terminal.side)
+    return sorted(net for net, sides in nets.items()
+                  if "n" in sides and "p" in sides and (sides.count("n") > 1 or sides.count("p") > 1))
+
+
+def row_split(net, group, rows):
+    """A net with terminals in both rows may run a trunk over the n row, the p row or both, with vias on
+    the strips. One joint wire then takes a terminal of each split row, the rest and the gates."""
+    lower = [terminal for terminal in group if terminal.side == "n"]
+    upper = [terminal for terminal in group if terminal.side == "p"]
+    if not rows or not lower or not upper:
+        return [Wire(net, net, group)]
+    a, b = min(((a, b) for a in lower for b in upper), key=lambda pair: (abs(pair[0].slot - pair[1].slot), pair[0].slot))
+    joint = [terminal for terminal in group if terminal.side == "g"]
+    wires = []
+    for row, members, anchor in (("n", lower, a), ("p", upper, b)):
+        if row in rows and len(members) > 1:
+            wires.append(Wire(f"{net}_{row}", net, members))
+            joint.append(anchor)
+        else:
+            joint.extend(members)
+    joint.sort(key=lambda terminal: terminal.slot)
+    return [Wire(f"{net}_x", net, joint)] + wires
+
+
 # TEMPLATE AND VIEWS
 def build_layout(cell, rules, template="sh"):
     if cell.kind != "logic":
         return build_spacer(cell, rules, template)
     builder = Builder(cell, rules, template)
     raw, width = builder.build()
+
+    # row trunks net by net, kept where the compacted cell comes out narrower
+    for sweep in range(2):
+        improved = False
+        for net in splittable(builder):
+            for rows in ("np", ""):
+                if builder.split.get(net, "") == rows:
+                    continue
+                trial = Builder(cell, rules, template, {**builder.split, net: rows})
+                try:
+                    trial_raw, trial_width = trial.build()
+                except (RouteError, CompactionError):
+                    continue
+                if trial_raw < raw - 1e-9:
+                    builder, raw, width = trial, trial_raw, trial_width
+                    improved = True
+        if not improved:
+            break
     tpl = builder.template
     shapes = [shape for shape in builder.graph.shapes.values() if shape.x1 > shape.x0 or shape.layer != "psdm"]
     fixed = [shape for shape in template_shapes(tpl, width, rules) if shape[0] != "psdm"]
