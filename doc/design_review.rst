@@ -137,9 +137,27 @@ The router change (met1 crossings, vias on diffusion strips, staggered poly cont
      - psdm is drawn per cell as graph shapes. Each p run gets its own piece, 0.125 um (nsd.5a) below its diffusion, the pieces are joined at the breaks at the higher level, and psdm stays at the template level for 0.38 um (nsd.1) from each cell edge so that it merges with any neighbour. The compactor keeps every poly contact 0.11 um from psdm, measured along the diagonal. licon.9 is in the rule table, and ``ubmorph licon9`` checks every built GDS in ``make check`` before signoff.
      - tests/test_licon9.py, with contacts at 0.105 um and overlapping psdm that must fail, one at exactly 0.110 um that must pass, two diagonal cases and a stepped psdm, and a missing GDS, a GDS with no psdm and a garbled file that must fail. ``make check`` runs the check on every built cell.
      - Covered now. fa_cx_1 has no poly contact within 0.11 um of psdm.
+   * - RR-2
+     - Staggered poly contacts still got an npc.1 arc of 0.27 um between their npc squares, which sit 0.11 um apart in y, so their gates came to a 0.62 um pitch instead of 0.42 um.
+     - medium
+     - Neighbouring poly contacts share one npc box while that box keeps npc.4 (0.09 um) from every diffusion under it, and no npc.1 arc is made inside such a run. Shared gates take one of two contact heights 0.48 um apart, alternating along each run of gates one contact apart.
+     - tests/test_dense.py (two inverters whose gates sit at 0.42 um with their contacts 0.48 um apart under one npc box), and drc of fa_cx_1.
+     - Covered now.
    * - RR-3
      - Diagonal distances are not whole grid steps. Rounding sqrt(0.21^2 - 0.15^2) = 0.147 gives 0.145, which is 0.2086 diagonally and under poly.2, and a ceil of 0.14 / 0.005 in floats gives 29 steps instead of 28.
      - medium
      - The rule table converts every length rule to whole 5 nm steps once with round() and refuses a value off the grid. The graph is solved in integers, and a diagonal arc is the least n with n^2 + dy^2 >= d^2 in grid steps.
      - tests/test_compact.py (0.21 over 0.15 gives 30 steps, 0.14 over 0.11 gives 18, a cycle whose rules sum to zero builds) and tests/test_rules.py (an off-grid table value is refused).
      - Covered now. Diagonal arcs are used for licon.9 so far, and the dense-layout work extends them to the other spacing rules.
+   * - RR-4
+     - A drain column whose li1 crosses the channel sits 0.21 um from the centred contacts of both neighbouring gates, 0.04 um apart against li.3 of 0.17 um, so those gates fall back to a 0.68 um pitch.
+     - medium
+     - Pads off the gate centre, away from a crossing column, and a placer that alternates crossing and non-crossing columns.
+     - A case of gate, crossing output, gate at the least pitch.
+     - Not built yet. Crossing columns still push their neighbouring gates apart, and this is the largest term left in the width of fa_cx_1.
+   * - RR-5
+     - The channel height is not budgeted. Staggered contacts need 1.075 um between n and p diffusion and a split-gate column 1.135 um, so a 1.0 um pull-up beside a 0.42 um nfet in ubm_dh leaves room for neither.
+     - medium
+     - Channel minima in the rule table, checked per column, with a fallback to one contact height that the least-width estimate counts.
+     - A ubm_dh case of a split column beside a 1.0 um pull-up.
+     - Partly built. A gate column takes the second contact height only where the contact window holds both heights (so the output inverters of fa_cx_1 keep one), but the minima are not in the rule table yet and nothing checks split-gate columns.

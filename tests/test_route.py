@@ -73,6 +73,8 @@ def problems(channel, routing):
                 continue
             for top in upper.terminals:
                 for bottom in lower.terminals:
+                    if upper.dropped(top) or lower.dropped(bottom):
+                        continue
                     if top.slot == bottom.slot and top.side == "p" and bottom.side == "n" \
                             and upper.track <= lower.track:
                         found.append(f"{upper.name} must lie above {lower.name} in slot {top.slot}")
@@ -96,12 +98,26 @@ def problems(channel, routing):
                 found.append(f"li1 trunks {item.name} and {other.name} too close")
 
     # vias in each column
-    vias = [(terminal.slot, tracks[item.track], item.net) for item in wires if item.layer == "met1"
-            for terminal in item.terminals]
+    by_name = {item.name: item for item in wires}
+    vias = [(terminal.slot, y, by_name[name].net) for name, terminal, y in channel.vias(wires)]
     for slot, y, net in vias:
         for other_slot, other_y, other_net in vias:
             if slot == other_slot and net < other_net and abs(y - other_y) < channel.via_pad - 1e-9:
                 found.append(f"vias of {net} and {other_net} too close in slot {slot}")
+
+    # met1 down to dropped terminals against every other met1 in the column
+    metal = channel.metal
+    for item in wires:
+        for terminal in item.terminals:
+            if not item.dropped(terminal):
+                continue
+            low, high = channel.drop(terminal, tracks[item.track])
+            for other in wires:
+                if other.net == item.net or other.layer != "met1":
+                    continue
+                for other_low, other_high in channel.metal_in(other, tracks[other.track], terminal.slot):
+                    if not apart((low, high), (other_low, other_high), metal["space"]):
+                        found.append(f"met1 of {other.name} on the drop of {item.name} in slot {terminal.slot}")
     return found
 
 
@@ -119,9 +135,25 @@ def crossed_pair():
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["xy", "yx"])
+def test_cycle_routed_on_met1_without_break(channel, reverse):
+    wires = crossed_pair()[::-1] if reverse else crossed_pair()
+    routing = channel.route(wires, [])
+
+    assert routing.doglegs == []
+    dropped = [item for item in routing.wires if item.drops]
+    assert len(dropped) == 1
+    assert dropped[0].layer == "met1"
+    assert len(routing.drops) == 1
+    name, terminal, low, high = routing.drops[0]
+    assert name == dropped[0].name
+    assert problems(channel, routing) == []
+    assert joined(routing) == [("X", 0, "n"), ("X", 4, "p"), ("Y", 0, "p"), ("Y", 4, "n")]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["xy", "yx"])
 def test_cycle_broken_in_free_column(channel, reverse):
     wires = crossed_pair()[::-1] if reverse else crossed_pair()
-    routing = channel.route(wires, [], free=[2])
+    routing = channel.route(wires, [], free=[2], crossings=False)
 
     assert len(routing.doglegs) == 1
     net, column = routing.doglegs[0]
@@ -139,12 +171,12 @@ def test_cycle_broken_in_free_column(channel, reverse):
 
 def test_cycle_without_free_column_refused(channel):
     with pytest.raises(RouteError, match="X, Y"):
-        channel.route(crossed_pair(), [])
+        channel.route(crossed_pair(), [], crossings=False)
 
 
 def test_cycle_with_free_column_outside_refused(channel):
     with pytest.raises(RouteError):
-        channel.route(crossed_pair(), [], free=[6])
+        channel.route(crossed_pair(), [], free=[6], crossings=False)
 
 
 # LAYERS AND VIAS
@@ -153,18 +185,19 @@ def test_trunk_crossing_branch_goes_met1(channel):
     wires = [wire("A", n_strip("A", 0), n_strip("A", 4)),
              wire("B", n_strip("B", 2), p_strip("B", 6))]
     routing = channel.route(wires, [])
-    by_net = {item.net: item for item in routing.wires}
 
-    # B's trunk passes A's branch in slot 4, A's trunk clears B's branch in slot 2
-    assert ("A", 4) in crossings(channel, routing, by_net["B"])
-    assert crossings(channel, routing, by_net["A"]) == []
-    assert by_net["B"].layer == "met1"
-    assert by_net["A"].layer == "li1"
+    # A sits on the n row with vias on its strips, so its trunk passes B's strip in slot 2 on met1
+    for item in routing.wires:
+        as_li1 = Wire(item.name, item.net, item.terminals, item.track, "li1")
+        if crossings(channel, routing, as_li1):
+            assert item.layer == "met1"
+    by_net = {item.net: item for item in routing.wires}
+    assert ("B", 2) in crossings(channel, routing, Wire("A", "A", by_net["A"].terminals, by_net["A"].track, "li1"))
+    assert by_net["A"].layer == "met1"
 
     for item in routing.wires:
         expected = sorted(terminal.slot for terminal in item.terminals) if item.layer == "met1" else []
-        assert sorted(terminal.slot for name, terminal in routing.vias if name == item.name) == expected
-    assert [(name, terminal.slot) for name, terminal in routing.vias] == [("B", 2), ("B", 6)]
+        assert sorted(terminal.slot for name, terminal, y in routing.vias if name == item.name) == expected
     assert problems(channel, routing) == []
 
 
@@ -175,12 +208,12 @@ def test_lone_trunk_stays_li1(channel):
 
 
 def test_dogleg_crossing_goes_met1(channel):
-    routing = channel.route(crossed_pair(), [], free=[2])
+    routing = channel.route(crossed_pair(), [], free=[2], crossings=False)
     net, column = routing.doglegs[0]
     other = next(item for item in routing.wires if item.net != net)
     assert (net, column) in crossings(channel, routing, other)
     assert other.layer == "met1"
-    assert [(name, terminal.slot) for name, terminal in routing.vias] == [(other.name, 0), (other.name, 4)]
+    assert [(name, terminal.slot) for name, terminal, y in routing.vias] == [(other.name, 0), (other.name, 4)]
 
 
 # LEFT-EDGE TRACKS
@@ -239,3 +272,19 @@ def test_split_gate_order(channel):
         tracks = {item.net: item.track for item in routing.wires}
         assert tracks["GP"] > tracks["GN"]
         assert problems(channel, routing) == []
+
+
+# VIAS ON THE STRIPS
+
+def test_strip_ends_in_via_over_its_row(channel):
+    # Z's strip in slot 2 blocks li1 along the row, so A runs on met1 over the n row with vias on its strips
+    wires = [wire("A", n_strip("A", 0), n_strip("A", 4))]
+    fixed = [n_strip("Z", 2)]
+    routing = channel.route(wires, fixed)
+    trunk = routing.wires[0]
+    assert trunk.layer == "met1"
+    assert routing.tracks[trunk.track] == 0.495
+    for name, terminal, y in routing.vias:
+        assert y == 0.495
+        assert channel.branch(terminal, y) == (terminal.low, terminal.high)
+    assert problems(channel, routing) == []

@@ -168,7 +168,10 @@ class Builder:
         channel = Channel(self.template["tracks"], self.rule("li.3"),
                           2 * (self.rule("ct.1") / 2 + self.rule("m1.4")) + self.rule("m1.2"),
                           self.rule("li.1") / 2, self.li_low, self.li_high, 0.35,
-                          self.rule("licon.1") / 2 + self.rule("li.5"))
+                          self.rule("licon.1") / 2 + self.rule("li.5"),
+                          {"space": self.rule("m1.2"), "half": self.rule("m1.1") / 2,
+                           "via_half": self.rule("ct.1") / 2, "pad_half": self.rule("ct.1") / 2 + self.rule("m1.4"),
+                           "end": self.rule("ct.1") / 2 + self.rule("m1.5")})
         free = [number for number, slot in enumerate(slots) if slot.kind == "gap"]
         routing = channel.route(wires, fixed, free)
         self.routing = routing
@@ -199,15 +202,20 @@ class Builder:
         for terminal in routing.fixed:
             if terminal.side == "g" and terminal.gate_rows == ("n", "p"):
                 heights.setdefault(terminal.slot, [])
+        pinned = {}
         for wire in routing.wires:
             for terminal in wire.terminals:
                 if terminal.side == "g" and terminal.gate_rows == ("n", "p"):
                     heights.setdefault(terminal.slot, []).append(tracks[wire.track])
                     windows[terminal.slot] = (terminal.low, terminal.high)
+                    if wire.dropped(terminal):
+                        pinned[terminal.slot] = self.channel.pad_y(terminal, tracks[wire.track])
         previous = None
         for slot in sorted(heights):
             low, high = windows[slot]
             candidates = [low] + ([round(low + pitch, 4)] if low + pitch <= high + 1e-9 else [])
+            if slot in pinned:
+                candidates = [pinned[slot]]
             ys = heights[slot]
             target = sum(ys) / len(ys) if ys else low
             choice = min(candidates, key=lambda height: (abs(height - target), height))
@@ -235,7 +243,7 @@ class Builder:
         for wire in routing.wires:
             y = tracks[wire.track]
             for terminal in wire.terminals:
-                low, high = self.channel.branch(terminal, y)
+                low, high = self.channel.branch(terminal, y, wire.dropped(terminal))
                 key = (terminal.slot, terminal.side, terminal.gate_rows)
                 old = reach.get(key)
                 reach[key] = (min(low, old[0]), max(high, old[1])) if old else (low, high)
@@ -335,6 +343,9 @@ class Builder:
                 self.diffusion(row, index, first, last, contacts, gates, heights)
 
         # TRUNKS
+        placed_vias = {}
+        drops = {(name, terminal.slot, terminal.side): (low, high)
+                 for name, terminal, low, high in getattr(routing, "drops", [])}
         for wire in routing.wires:
             y = tracks[wire.track]
             ends = [self.li1[(t.slot, t.side, tuple(t.gate_rows))] for t in wire.terminals]
@@ -345,22 +356,36 @@ class Builder:
                 graph.tie(ends[0].left, trunk.left, 0, "li.1", f"trunk {wire.name} starts on its branch")
                 graph.tie(ends[-1].right, trunk.right, 0, "li.1", f"trunk {wire.name} ends on its branch")
                 self.pin_shapes.setdefault(wire.net, []).append(trunk)
-            else:
-                pads = []
-                for terminal in (terminal for name, terminal in routing.vias if name == wire.name):
-                    end = self.li1[(terminal.slot, terminal.side, tuple(terminal.gate_rows))]
-                    via = self.shape(f"mcon_{wire.name}", "mcon", wire.net, y - licon / 2, y + licon / 2, end.span)
-                    graph.width(via, self.step("ct.1"), "ct.1", exact=True)
-                    graph.tie(end.left, via.left, 0, "ct.1", "via on its branch")
-                    pad = self.shape(f"m1pad_{wire.name}", "met1", wire.net, y - licon / 2 - rule("m1.4"),
-                                     y + licon / 2 + rule("m1.4"), end.span)
+                continue
+            pads = []
+            for name, terminal, via_y in routing.vias:
+                if name != wire.name:
+                    continue
+                end = self.li1[(terminal.slot, terminal.side, tuple(terminal.gate_rows))]
+                dropped = drops.get((name, terminal.slot, terminal.side))
+                key = (wire.net, terminal.slot, terminal.side, via_y)
+                if key in placed_vias and dropped is None:
+                    pads.append(placed_vias[key])
+                    continue
+                via = self.shape(f"mcon_{wire.name}", "mcon", wire.net, via_y - licon / 2, via_y + licon / 2, end.span)
+                graph.width(via, self.step("ct.1"), "ct.1", exact=True)
+                graph.tie(end.left, via.left, 0, "ct.1", "via on its branch")
+                if dropped is None:
+                    pad = self.shape(f"m1pad_{wire.name}", "met1", wire.net, via_y - licon / 2 - rule("m1.4"),
+                                     via_y + licon / 2 + rule("m1.4"), end.span)
                     graph.enclose(pad, via, self.step("m1.5"), "m1.5")
                     graph.tie(pad.left, via.left, self.step("m1.5"), "m1.5", "via pad")
-                    pads.append(pad)
-                trunk = self.shape(f"m1_{wire.name}", "met1", wire.net, y - rule("m1.1") / 2, y + rule("m1.1") / 2,
-                                   (first, last))
-                graph.tie(pads[0].left, trunk.left, 0, "m1.1", f"trunk {wire.name} starts on its via")
-                graph.tie(pads[-1].right, trunk.right, 0, "m1.1", f"trunk {wire.name} ends on its via")
+                    placed_vias[key] = pad
+                else:
+                    pad = self.shape(f"m1drop_{wire.name}", "met1", wire.net, dropped[0], dropped[1], end.span)
+                    graph.tie(pad.left, via.left, self.step("m1.4"), "m1.4", "met1 down to its via")
+                    graph.tie(via.right, pad.right, self.step("m1.4"), "m1.4", "met1 down to its via")
+                pads.append(pad)
+            pads.sort(key=lambda shape: shape.span[0])
+            trunk = self.shape(f"m1_{wire.name}", "met1", wire.net, y - rule("m1.1") / 2, y + rule("m1.1") / 2,
+                               (first, last))
+            graph.tie(pads[0].left, trunk.left, 0, "m1.1", f"trunk {wire.name} starts on its via")
+            graph.tie(pads[-1].right, trunk.right, 0, "m1.1", f"trunk {wire.name} ends on its via")
 
         self.implant()
         self.npc_runs()

@@ -25,6 +25,11 @@ class Wire:
     terminals: list
     track: int = -1
     layer: str = ""
+    drops: set = field(default_factory=set)      # (slot, side) of terminals the met1 trunk reaches from a
+                                                 # via on their own strip or pad
+
+    def dropped(self, terminal):
+        return (terminal.slot, terminal.side) in self.drops
 
     @property
     def span(self):
@@ -48,7 +53,9 @@ class Channel:
     met1 through mcon vias where one does.
     """
 
-    def __init__(self, tracks, spacing, via_pad, wire_half, limit_low, limit_high, max_jog, pad_half=None):
+    def __init__(self, tracks, spacing, via_pad, wire_half, limit_low, limit_high, max_jog, pad_half=None,
+                 metal=None):
+        self.metal = metal or {"space": 0.14, "half": 0.07, "via_half": 0.085, "pad_half": 0.115, "end": 0.145}
         self.tracks = tracks
         self.spacing = spacing           # li1 spacing (li.3)
         self.via_pad = via_pad           # least distance between two met1 via pads on one column
@@ -62,9 +69,34 @@ class Channel:
     def pad_y(self, terminal, y):
         return min(max(y, terminal.low), terminal.high)
 
-    def branch(self, terminal, y):
+    def access_y(self, terminal, y):
+        """Height of the via that a dropped terminal takes on its own strip or pad."""
+        via = self.metal["via_half"]
+        if terminal.side == "n":
+            inside = [track for track in self.tracks if track + via <= terminal.high + 1e-9]
+            return inside[0] if inside else self.tracks[0]
+        if terminal.side == "p":
+            inside = [track for track in self.tracks if track - via >= terminal.low - 1e-9]
+            return inside[-1] if inside else self.tracks[-1]
+        return self.pad_y(terminal, y)
+
+    def drop(self, terminal, y):
+        """The met1 that joins a dropped terminal's via to the trunk at height y, as (low, high)."""
+        access = self.access_y(terminal, y)
+        if access < y:
+            return access - self.metal["end"], y + self.metal["half"]
+        return y - self.metal["half"], access + self.metal["end"]
+
+    def branch(self, terminal, y, dropped=False):
         """The li1 a terminal needs to reach track height y, as (low, high)."""
         half = self.wire_half
+        if dropped and terminal.side in ("n", "p"):
+            access = self.access_y(terminal, y)
+            via = self.metal["via_half"]
+            return min(terminal.low, access - via), max(terminal.high, access + via)
+        if dropped and terminal.side == "g":
+            pad = self.pad_y(terminal, y)
+            return pad - self.pad_half, pad + self.pad_half
         if terminal.side == "n":
             return terminal.low, max(terminal.high, y + half)
         if terminal.side == "p":
@@ -96,11 +128,42 @@ class Channel:
         return abs(self.pad_y(terminal, y) - y) <= self.max_jog
 
     # CONSTRAINTS
-    def _column_conflict(self, first, y_first, second, y_second):
+    def _column_conflict(self, first, y_first, second, y_second, dropped=(False, False)):
         """Two terminals of different nets in one column must keep their li1 apart."""
-        low_a, high_a = self.branch(first, y_first)
-        low_b, high_b = self.branch(second, y_second)
+        low_a, high_a = self.branch(first, y_first, dropped[0])
+        low_b, high_b = self.branch(second, y_second, dropped[1])
         return not (high_a + self.spacing <= low_b + 1e-9 or high_b + self.spacing <= low_a + 1e-9)
+
+    def metal_in(self, wire, y, slot, whole=True):
+        """The met1 a wire on height y puts in one column: trunk, via pads and drops, as (low, high).
+        Without whole, only the drops: a wire with none may still end on li1."""
+        first, last = wire.span
+        found = []
+        if whole and first <= slot <= last:
+            found.append((y - self.metal["half"], y + self.metal["half"]))
+        for terminal in wire.terminals:
+            if terminal.slot != slot or terminal.side == "j":
+                continue
+            if wire.dropped(terminal):
+                found.append(self.drop(terminal, y))
+            elif whole:
+                found.append((y - self.metal["pad_half"], y + self.metal["pad_half"]))
+        return found
+
+    def _metal_conflict(self, wire, y, other, other_y, strict=frozenset()):
+        """Vertical met1 down to a dropped terminal must clear every other met1 in its column. A wire
+        with no drops counts whole only once it has been seen on met1 across one (strict)."""
+        if not (wire.drops or other.drops):
+            return False
+        pair = frozenset((wire.name, other.name))
+        slots = {slot for item in (wire, other) for slot, side in item.drops}
+        space = self.metal["space"]
+        for slot in slots:
+            for low, high in self.metal_in(wire, y, slot, bool(wire.drops) or pair in strict):
+                for other_low, other_high in self.metal_in(other, other_y, slot, bool(other.drops) or pair in strict):
+                    if not (high + space <= other_low + 1e-9 or other_high + space <= low + 1e-9):
+                        return True
+        return False
 
     def _vertical_order(self, wires, fixed):
         """Edge u -> v when wire u must lie above wire v in some column."""
@@ -109,7 +172,8 @@ class Channel:
         by_slot = {}
         for wire in wires:
             for terminal in wire.terminals:
-                by_slot.setdefault(terminal.slot, []).append((wire, terminal))
+                if not wire.dropped(terminal):
+                    by_slot.setdefault(terminal.slot, []).append((wire, terminal))
         for entries in by_slot.values():
             for wire_a, term_a in entries:
                 for wire_b, term_b in entries:
@@ -117,6 +181,7 @@ class Channel:
                         continue
                     if self._above(term_a, term_b):
                         graph.add_edge(wire_a.name, wire_b.name)
+                        graph.edges[wire_a.name, wire_b.name].setdefault("pairs", []).append((term_a, term_b))
         return graph
 
     @staticmethod
@@ -132,10 +197,31 @@ class Channel:
         return False
 
     # ASSIGNMENT
+    def pinned_li1(self, terminal):
+        """li1 of a dropped terminal whose wire has no track yet: its strip and via, or its pad window."""
+        if terminal.side in ("n", "p"):
+            return self.branch(terminal, self.tracks[0], True)
+        return terminal.low - self.pad_half, terminal.high + self.pad_half
+
     def _fits(self, wire, track, placed, apart):
         y = self.tracks[track]
         if not all(self.reachable(terminal, y) for terminal in wire.terminals):
             return False
+
+        # dropped terminals of wires still to come hold their li1 already
+        for other in getattr(self, "waiting", ()):
+            if other.net == wire.net or other is wire:
+                continue
+            for other_terminal in other.terminals:
+                if not other.dropped(other_terminal):
+                    continue
+                other_low, other_high = self.pinned_li1(other_terminal)
+                for terminal in wire.terminals:
+                    if terminal.slot != other_terminal.slot:
+                        continue
+                    low, high = self.branch(terminal, y, wire.dropped(terminal))
+                    if not (high + self.spacing <= other_low + 1e-9 or other_high + self.spacing <= low + 1e-9):
+                        return False
         first, last = wire.span
         for other in placed:
             if other.net == wire.net:
@@ -144,11 +230,14 @@ class Channel:
             other_first, other_last = other.span
             if other.track == track and not (last < other_first or other_last < first):
                 return False
+            if self._metal_conflict(wire, y, other, other_y, self.strict):
+                return False
             for terminal in wire.terminals:
                 for other_terminal in other.terminals:
                     if terminal.slot != other_terminal.slot:
                         continue
-                    if self._column_conflict(terminal, y, other_terminal, other_y):
+                    if self._column_conflict(terminal, y, other_terminal, other_y,
+                                              (wire.dropped(terminal), other.dropped(other_terminal))):
                         return False
                     if frozenset((wire.name, other.name)) in apart and abs(y - other_y) < self.via_pad - 1e-9:
                         return False
@@ -160,7 +249,7 @@ class Channel:
             for other in fixed:
                 if other.slot == terminal.slot and other.net != wire.net:
                     low, high = other.low, other.high
-                    wire_low, wire_high = self.branch(terminal, y)
+                    wire_low, wire_high = self.branch(terminal, y, wire.dropped(terminal))
                     if not (wire_high + self.spacing <= low or high + self.spacing <= wire_low):
                         return True
         return False
@@ -169,26 +258,30 @@ class Channel:
         order = self._vertical_order(wires, fixed)
         if not nx.is_directed_acyclic_graph(order):
             cycle = nx.find_cycle(order)
+            self.cycle = [(tail, head, order.edges[tail, head]["pairs"]) for tail, head in cycle]
             return None, [edge[0] for edge in cycle]
+        self.cycle = None
         by_name = {wire.name: wire for wire in wires}
         pending = sorted(wires, key=lambda wire: (wire.span[0], wire.span[1], wire.name))
         placed = []
 
-        # tracks from the top: a wire goes down only once every wire that must lie above it is placed
-        # on each track, wires that reach it without extra li1 go first
-        for track in reversed(range(len(self.tracks))):
-            for natural_only in (True, False):
-                for wire in list(pending):
-                    if natural_only and not self.natural(wire, self.tracks[track]):
-                        continue
-                    if any(by_name[above] in pending for above in order.predecessors(wire.name)):
-                        continue
-                    if self._fixed_conflict(wire, track, fixed):
-                        continue
-                    if self._fits(wire, track, placed, apart):
-                        wire.track = track
-                        placed.append(wire)
-                        pending.remove(wire)
+        # tracks from the top: a wire goes down only once every wire that must lie above it is placed.
+        # Tracks that a wire reaches without extra li1 (vias on its own strips) are offered first.
+        order_of_tracks = list(reversed(range(len(self.tracks))))
+        for natural_only, track in [(True, track) for track in order_of_tracks] + \
+                [(False, track) for track in order_of_tracks]:
+            for wire in list(pending):
+                if natural_only and not self.natural(wire, self.tracks[track]):
+                    continue
+                if any(by_name[above] in pending for above in order.predecessors(wire.name)):
+                    continue
+                if self._fixed_conflict(wire, track, fixed):
+                    continue
+                self.waiting = pending
+                if self._fits(wire, track, placed, apart):
+                    wire.track = track
+                    placed.append(wire)
+                    pending.remove(wire)
         if pending:
             return None, [wire.name for wire in pending]
         return placed, []
@@ -203,7 +296,8 @@ class Channel:
         left = [t for t in wire.terminals if t.slot <= middle]
         right = [t for t in wire.terminals if t.slot >= middle]
         index = wires.index(wire)
-        pieces = [Wire(name + "a", wire.net, left), Wire(name + "b", wire.net, right)]
+        pieces = [Wire(name + "a", wire.net, left, drops=set(wire.drops)),
+                  Wire(name + "b", wire.net, right, drops=set(wire.drops))]
         return wires[:index] + pieces + wires[index + 1:], middle
 
     def _jog(self, wires, name, free, used):
@@ -219,11 +313,29 @@ class Channel:
             left = [t for t in wire.terminals if t.slot < column] + [jog]
             right = [jog] + [t for t in wire.terminals if t.slot > column]
             index = wires.index(wire)
-            pieces = [Wire(name + "l", wire.net, left), Wire(name + "r", wire.net, right)]
+            pieces = [Wire(name + "l", wire.net, left, drops=set(wire.drops)),
+                      Wire(name + "r", wire.net, right, drops=set(wire.drops))]
             return wires[:index] + pieces + wires[index + 1:], column
         return None
 
-    def route(self, wires, fixed, free=()):
+    def route(self, wires, fixed, free=(), crossings=True):
+        """Routes the channel. With crossings, a vertical constraint cycle is first broken on met1, and
+        doglegs through free columns are the fallback."""
+        self.dropping = False
+        if not crossings:
+            return self._route(wires, fixed, free)
+        try:
+            self.dropping = True
+            return self._route(wires, fixed, free)
+        except RouteError as error:
+            first = error
+        self.dropping = False
+        try:
+            return self._route(wires, fixed, free)
+        except RouteError:
+            raise first
+
+    def _route(self, wires, fixed, free=()):
         banned = set()
         original = [Wire(wire.name, wire.net, list(wire.terminals)) for wire in wires]
         for restart in range(4 * len(free) + 4):
@@ -235,6 +347,7 @@ class Channel:
 
     def _attempt(self, wires, fixed, free, banned):
         apart = set()
+        self.strict = set()
         doglegs = []
         used = set()
         for attempt in range(6 * len(wires) + 12):
@@ -244,6 +357,18 @@ class Channel:
             if placed is None:
                 candidates = sorted((w for w in wires if w.name in trouble),
                                     key=lambda w: -len({t.slot for t in w.terminals}))
+
+                # a crossing cycle goes to met1 first: the wire on the top of its lightest edge reaches
+                # those terminals from vias on their own strips, so that edge is gone
+                if self.cycle and self.dropping:
+                    by_name = {w.name: w for w in wires}
+                    tail, head, pairs = min(self.cycle, key=lambda edge: (len(edge[2]), edge[0]))
+                    for upper, lower in pairs:
+                        if upper.side == "p" or lower.side != "n":
+                            by_name[tail].drops.add((upper.slot, upper.side))
+                        else:
+                            by_name[head].drops.add((lower.slot, lower.side))
+                    continue
                 for candidate in candidates:
                     result = self._split(wires, candidate.name)
                     if result is None:
@@ -263,11 +388,17 @@ class Channel:
             if clash is not None:
                 return clash
             self._choose_layers(wires, fixed)
+            crossing = self._metal_clash(wires)
+            if crossing is not None:
+                self.strict.add(crossing)
+                continue
             clash = self._via_clash(wires)
             if clash is None:
                 routing = Routing(list(self.tracks), wires, fixed, doglegs)
                 routing.jogs = jogs
                 routing.vias = self.vias(wires)
+                routing.drops = [(wire.name, terminal, *self.drop(terminal, self.tracks[wire.track]))
+                                 for wire in wires for terminal in wire.terminals if wire.dropped(terminal)]
                 return routing
             apart.add(clash)
         raise RouteError("the channel router gave up after repeated dogleg and via repairs")
@@ -309,7 +440,7 @@ class Channel:
         for wire in wires:
             y = self.tracks[wire.track]
             for terminal in wire.terminals:
-                low, high = self.branch(terminal, y)
+                low, high = self.branch(terminal, y, wire.dropped(terminal))
                 pieces.append((wire.net, terminal.slot, low, high))
         for terminal in fixed:
             pieces.append((terminal.net, terminal.slot, terminal.low, terminal.high))
@@ -334,24 +465,36 @@ class Channel:
                     if abs(self.tracks[other.track] - y) < 2 * self.wire_half + self.spacing \
                             and not (last < other_first or other_last < first):
                         blocked = True
-            wire.layer = "met1" if blocked else "li1"
+            wire.layer = "met1" if blocked or wire.drops else "li1"
 
     def vias(self, wires):
-        """An mcon joins each met1 trunk to every branch it meets."""
+        """An mcon joins each met1 trunk to every branch it meets, or sits on each terminal of a
+        dropped wire: (wire name, terminal, height)."""
         vias = []
         for wire in wires:
             if wire.layer == "met1":
+                y = self.tracks[wire.track]
                 for terminal in sorted(wire.terminals, key=lambda terminal: terminal.slot):
-                    vias.append((wire.name, terminal))
+                    vias.append((wire.name, terminal, self.access_y(terminal, y) if wire.dropped(terminal) else y))
         return vias
 
-    def _via_clash(self, wires):
-        vias = []
+    def _metal_clash(self, wires):
+        """A met1 trunk or via pad on a drop of another net, once layers are known."""
         for wire in wires:
-            if wire.layer != "met1":
+            if not wire.drops:
                 continue
-            for terminal in wire.terminals:
-                vias.append((terminal.slot, self.tracks[wire.track], wire))
+            for other in wires:
+                if other.net == wire.net or other.layer != "met1":
+                    continue
+                if self._metal_conflict(wire, self.tracks[wire.track], other, self.tracks[other.track],
+                                        {frozenset((wire.name, other.name))}):
+                    return frozenset((wire.name, other.name))
+        return None
+
+    def _via_clash(self, wires):
+        vias = [(terminal.slot, y, next(w for w in wires if w.name == name)) for name, terminal, y in self.vias(wires)]
+        if not vias:
+            return None
         for slot, y, wire in vias:
             for other_slot, other_y, other in vias:
                 if other_slot == slot and other.net != wire.net and abs(y - other_y) < self.via_pad - 1e-9:
