@@ -29,8 +29,9 @@ def snap(value, grid=0.005):
 class Builder:
     """Turns one cell source into compacted geometry for one template."""
 
-    def __init__(self, cell, rules, template="sh", split=None):
+    def __init__(self, cell, rules, template="sh", split=None, shifted=None):
         self.split = dict(split or {})
+        self.shifted = shifted           # gates to shift off centre; None takes those beside a break or edge
         self.cell = cell
         self.rules = rules
         self.key = template
@@ -180,6 +181,38 @@ class Builder:
         self.draw(slots, routing)
         return self.finish()
 
+    def offsets(self, slots, reach, gate_pads):
+        """A gate whose contact li1 meets the strip of one neighbouring column in y, and not the other,
+        takes its contact off the gate centre, away from that strip, where no gate follows on the far
+        side to pay for it (a break or the cell edge)."""
+        space = self.rule("li.3")
+        pad_half = self.rule("licon.1") / 2 + self.rule("li.5")
+        shifts = {}
+        strips = {(number, row): reach.get((number, row, ()), (low, high))
+                  for (number, row), (net, pieces, low, high) in self.contacts.items()}
+        for number, slot in enumerate(slots):
+            key = (number, "g", ("n", "p"))
+            if slot.kind != "gate" or key not in gate_pads:
+                continue
+            column = self.length_steps(slot.rows["n"]) // 2 + self.step("licon.11a") + self.step("licon.1") // 2
+            need = self.step("li.3") + self.step("li.1") - column
+            low = min([reach[key][0]] + [y - pad_half for y in gate_pads[key]])
+            high = max([reach[key][1]] + [y + pad_half for y in gate_pads[key]])
+            touching = {}
+            for side in (-1, 1):
+                touching[side] = any(
+                    strip[0] < high + space - 1e-9 and low < strip[1] + space - 1e-9
+                    for row in ("n", "p")
+                    if (strip := strips.get((number + side, row))) is not None)
+            for side in (-1, 1):
+                beyond = number - 2 * side
+                free = not (0 <= beyond < len(slots) and slots[beyond].kind == "gate")
+                if touching[side] and not touching[-side]:
+                    self.shift_candidates.add(number)
+                    if (free if self.shifted is None else number in self.shifted):
+                        shifts[number] = -side * need
+        return shifts
+
     def pad_pitch(self):
         """Least centre distance in y of poly contacts on neighbouring gates at the contacted pitch."""
         rule = self.rule
@@ -256,6 +289,8 @@ class Builder:
                 gate_pads[key] = [snap((terminal.low + terminal.high) / 2)]
         self.stagger(routing, reach, gate_pads)
 
+        self.shift_candidates = set()
+        self.pad_shift = self.offsets(slots, reach, gate_pads)
         self.anchor = {}
         self.licons = {}
         self.li1 = {}
@@ -406,7 +441,9 @@ class Builder:
         graph.tie(contact.right, poly_pad.right, self.step("licon.8"), "licon.8", "poly pad")
         # an odd overhang leaves the pad half a step left of the gate centre
         overhang = self.step("licon.1") + 2 * self.step("licon.8") - self.poly_length(poly)
-        graph.tie(poly.left, poly_pad.left, -(overhang // 2), "licon.8", "pad centred on gate")
+        shift = self.pad_shift.get(number, 0)
+        graph.tie(poly.left, poly_pad.left, shift - overhang // 2, "licon.8",
+                  "pad off the gate centre, away from a crossing strip" if shift else "pad centred on gate")
         reach_low, reach_high = reach[key]
         lift = rule("li.5")
         low = min(reach_low, pad_y - licon / 2 - lift)
@@ -674,6 +711,16 @@ def build_layout(cell, rules, template="sh"):
                     improved = True
         if not improved:
             break
+
+    # contacts off the gate centre beside crossing strips, kept where the cell comes out narrower
+    for number in sorted(builder.shift_candidates - set(builder.pad_shift)):
+        trial = Builder(cell, rules, template, builder.split, set(builder.pad_shift) | {number})
+        try:
+            trial_raw, trial_width = trial.build()
+        except (RouteError, CompactionError):
+            continue
+        if trial_raw < raw - 1e-9:
+            builder, raw, width = trial, trial_raw, trial_width
     tpl = builder.template
     shapes = [shape for shape in builder.graph.shapes.values() if shape.x1 > shape.x0 or shape.layer != "psdm"]
     fixed = [shape for shape in template_shapes(tpl, width, rules) if shape[0] != "psdm"]
