@@ -61,10 +61,13 @@ def test_via_pads_on_neighbouring_tracks(rules, gap, arcs):
 
 # CROSSING COLUMNS
 
-@pytest.mark.xfail(strict=True, reason="listed miss: pads off the gate centre (RR-4) are not built, so the "
-                   "output strip that crosses the channel pushes both neighbouring gates out past the pitch")
 def test_gate_crossing_output_gate_at_least_pitch(rules):
     layout = build_layout(load_source(CASES / "good_crossing.toml", rules), rules)
     gates = [shape for shape in shapes_of(layout, "poly") if shape.name.startswith("poly") and "pad" not in shape.name]
     assert len(gates) == 2
     assert round(gates[1].x0 - gates[0].x0, 4) == 0.42
+
+    # both contacts leave the gate centre, away from the output strip between them
+    contacts = [shape for shape in shapes_of(layout, "licon") if shape.name.startswith("pc")]
+    centres = [round((shape.x0 + shape.x1) / 2 - (gate.x0 + gate.x1) / 2, 4) for shape, gate in zip(contacts, gates)]
+    assert centres == [-0.13, 0.13]
