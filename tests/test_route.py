@@ -1,6 +1,8 @@
 import pytest
 
+from ubmorph.layout.cell import metal_geometry
 from ubmorph.layout.route import Channel, RouteError, Terminal, Wire
+from ubmorph.rules import load_rules
 
 TRACKS = [0.495, 0.835, 1.175, 1.515, 1.855, 2.225]
 
@@ -8,7 +10,7 @@ TRACKS = [0.495, 0.835, 1.175, 1.515, 1.855, 2.225]
 @pytest.fixture
 def channel():
     return Channel(TRACKS, spacing=0.17, via_pad=0.37, wire_half=0.085, limit_low=0.255, limit_high=2.465,
-                   max_jog=0.35, pad_half=0.165)
+                   max_jog=0.35, pad_half=0.165, metal=metal_geometry(load_rules()))
 
 
 def n_strip(net, slot):

@@ -170,9 +170,7 @@ class Builder:
                           2 * (self.rule("ct.1") / 2 + self.rule("m1.4")) + self.rule("m1.2"),
                           self.rule("li.1") / 2, self.li_low, self.li_high, 0.35,
                           self.rule("licon.1") / 2 + self.rule("li.5"),
-                          {"space": self.rule("m1.2"), "half": self.rule("m1.1") / 2,
-                           "via_half": self.rule("ct.1") / 2, "pad_half": self.rule("ct.1") / 2 + self.rule("m1.4"),
-                           "end": self.rule("ct.1") / 2 + self.rule("m1.5")})
+                          metal_geometry(self.rules))
         free = [number for number, slot in enumerate(slots) if slot.kind == "gap"]
         routing = channel.route(wires, fixed, free)
         self.routing = routing
@@ -658,6 +656,12 @@ class Builder:
         return raw, width
 
 
+def metal_geometry(rules):
+    rule = rules.value
+    return {"space": rule("m1.2"), "half": rule("m1.1") / 2, "via_half": rule("ct.1") / 2,
+            "pad_half": rule("ct.1") / 2 + rule("m1.4"), "end": rule("ct.1") / 2 + rule("m1.5")}
+
+
 def splittable(builder):
     nets = {}
     for wire in builder.routing.wires:
@@ -694,33 +698,31 @@ def build_layout(cell, rules, template="sh"):
     builder = Builder(cell, rules, template)
     raw, width = builder.build()
 
-    # row trunks net by net, kept where the compacted cell comes out narrower
-    for sweep in range(2):
-        improved = False
-        for net in splittable(builder):
-            for rows in ("np", ""):
-                if builder.split.get(net, "") == rows:
-                    continue
-                trial = Builder(cell, rules, template, {**builder.split, net: rows})
-                try:
-                    trial_raw, trial_width = trial.build()
-                except (RouteError, CompactionError):
-                    continue
-                if trial_raw < raw - 1e-9:
-                    builder, raw, width = trial, trial_raw, trial_width
-                    improved = True
-        if not improved:
-            break
-
-    # contacts off the gate centre beside crossing strips, kept where the cell comes out narrower
-    for number in sorted(builder.shift_candidates - set(builder.pad_shift)):
-        trial = Builder(cell, rules, template, builder.split, set(builder.pad_shift) | {number})
+    def narrower(split, shifted):
+        trial = Builder(cell, rules, template, split, shifted)
         try:
             trial_raw, trial_width = trial.build()
         except (RouteError, CompactionError):
-            continue
-        if trial_raw < raw - 1e-9:
-            builder, raw, width = trial, trial_raw, trial_width
+            return None
+        return (trial, trial_raw, trial_width) if trial_raw < raw - 1e-9 else None
+
+    # row trunks net by net, then contacts off the gate centre beside crossing strips, each kept where
+    # the compacted cell comes out narrower
+    for sweep in range(2):
+        improved = False
+        for net in splittable(builder):
+            rows = "" if builder.split.get(net) else "np"
+            found = narrower({**builder.split, net: rows}, None)
+            if found:
+                builder, raw, width = found
+                improved = True
+        if not improved:
+            break
+    for number in sorted(builder.shift_candidates - set(builder.pad_shift)):
+        found = narrower(builder.split, set(builder.pad_shift) | {number})
+        if found:
+            builder, raw, width = found
+
     tpl = builder.template
     shapes = [shape for shape in builder.graph.shapes.values() if shape.x1 > shape.x0 or shape.layer != "psdm"]
     fixed = [shape for shape in template_shapes(tpl, width, rules) if shape[0] != "psdm"]

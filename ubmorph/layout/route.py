@@ -53,9 +53,8 @@ class Channel:
     met1 through mcon vias where one does.
     """
 
-    def __init__(self, tracks, spacing, via_pad, wire_half, limit_low, limit_high, max_jog, pad_half=None,
-                 metal=None):
-        self.metal = metal or {"space": 0.14, "half": 0.07, "via_half": 0.085, "pad_half": 0.115, "end": 0.145}
+    def __init__(self, tracks, spacing, via_pad, wire_half, limit_low, limit_high, max_jog, pad_half, metal):
+        self.metal = metal               # met1 spacing, half widths of trunk, via and via pad, end past a via
         self.tracks = tracks
         self.spacing = spacing           # li1 spacing (li.3)
         self.via_pad = via_pad           # least distance between two met1 via pads on one column
@@ -63,7 +62,7 @@ class Channel:
         self.limit_low = limit_low       # li1 of a signal must stay inside these
         self.limit_high = limit_high
         self.max_jog = max_jog
-        self.pad_half = wire_half if pad_half is None else pad_half
+        self.pad_half = pad_half
 
     # BRANCHES
     def pad_y(self, terminal, y):
@@ -209,7 +208,7 @@ class Channel:
             return False
 
         # dropped terminals of wires still to come hold their li1 already
-        for other in getattr(self, "waiting", ()):
+        for other in self.waiting:
             if other.net == wire.net or other is wire:
                 continue
             for other_terminal in other.terminals:
@@ -255,6 +254,7 @@ class Channel:
         return False
 
     def _left_edge(self, wires, fixed, apart):
+        self.waiting = []
         order = self._vertical_order(wires, fixed)
         if not nx.is_directed_acyclic_graph(order):
             cycle = nx.find_cycle(order)

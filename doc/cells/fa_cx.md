@@ -137,18 +137,55 @@ The settled values and the single-input arcs are correct, so timing analysis is 
 
 ## Layout in ubm_sh
 
-The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Each transmission-gate mux crosses its two data nets between the rows (BN over BB on one side of the output, BB over BN on the other), which makes a cycle in the channel router's vertical constraint graph. The router resolves such a cycle with a dogleg through a free column, a diffusion break. In module 1 the placement breaks the diffusion after each mux output for this. Modules 2 and 3 use the breaks that their p rows need anyway, where the dogleg's li1 crosses over the n diffusion that runs on.
+The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Each transmission-gate mux crosses its two data nets between the rows (BN over BB on one side of the output, BB over BN on the other), which makes a cycle in the channel router's vertical constraint graph. Module 1 breaks the diffusion after each mux output, so the router has free columns for doglegs there, and modules 2 and 3 use the breaks that their p rows need anyway. The COUT inverter comes before the SUM inverter, because the cell compacts one site narrower that way.
 
-| figure | ubm_sh__fa_cx_1 | kit fa_1 |
-|---|---|---|
-| width | 16.56 um (36 sites) | 7.36 um |
-| area | 45.04 um2 | 20.02 um2 |
-| transistors | 30 | 28 |
-| met1 trunks | 18, 65.0 um in all | none |
-| li1 trunks | 3 | |
-| mcon vias off the rails | 56 | |
+The generator draws the cell as follows:
 
-The figures come from `python -m ubmorph build fa_cx_1` on the commit that last changed this table, and the cell passed drc, lvs, pex, lef, abutment, logic and the two faults in `signoff run signoff/ubmorph.toml` on the same commit. The compactor's critical path (`--explain`) runs through li1 spacing (li.3) between the gate contacts and the neighbouring diffusion strips that branch into the channel, the met1 spacing of via pads, and the eight diffusion breaks. At 16.56 um the cell is wider than the 15 um that a diffusion may lie from a tap (LU.2, LU.3), so a neighbour placed beyond it, as in signoff's row test of the fill cells, sees its far diffusion too far from the tap. The cell must come under 32 sites (14.72 um) before a block can use it with the kit's tap pitch. That item stays open on signoff/pending.
+- Every spacing between shapes on different heights is measured along the diagonal, as both signoff decks measure it (Magic runs with `drc euclidean on`).
+- An end contact with 0.06 um of diffusion above and below it takes 0.04 um in x (licon.5a in place of licon.5c).
+- Poly contacts of shared gates take one of two heights 0.48 um apart, alternating along each run of gates one contact apart, and neighbouring contacts share one npc box.
+- A gate whose contact li1 meets a crossing strip on one side only takes its contact 0.13 um off the gate centre, away from the strip.
+- A net with terminals in both rows may run a met1 trunk over a row, with vias on its strips, so that those strips stay out of the channel. fa_cx_1 does this for BB.
+- A vertical constraint cycle is first broken on met1, with vias on the terminals' own strips, and a dogleg through a break is the fallback. fa_cx_1 routes with one dogleg and no met1 crossing.
+
+| figure | ubm_sh__fa_cx_1 | kit fa_1 | kit fah_1 |
+|---|---|---|---|
+| width | 14.72 um (32 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
+| area | 40.04 um2 | 20.02 um2 | 33.78 um2 |
+| transistors | 30 | 28 | |
+| met1 lines off the rails | 12 trunks, 57.87 um in all | 3 | 12 shapes |
+| li1 trunks | 3 | | |
+| mcon vias off the rails | 47 | 9 | 16 |
+
+Our figures come from `python -m ubmorph build fa_cx_1` on the commit that last changed this table, and the kit's met1 and mcon counts from reading its GDS (shapes that lie wholly between the rails). On the same commit the cell passed drc, lvs, pex, lef, abutment, logic and the four faults in `signoff run signoff/ubmorph.toml`, and the fill cells' LU.2 and LU.3 items passed beside it.
+
+### Where the width goes
+
+Before rounding to sites the cell is 14.54 um.
+
+| part | um |
+|---|---|
+| 15 gate columns at the contacted pitch of 0.42 um, and both cell ends | 6.82 |
+| 8 diffusion breaks, 0.52 um each beyond a shared contact | 4.16 |
+| routing: li1 spacing between gate contacts and crossing strips, met1 via pads | 3.56 |
+| rounding to 32 sites | 0.18 |
+
+Of the routing term, leaving li1 spacing (li.3) out of the compaction alone takes 1.93 um off the cell and leaving met1 spacing (m1.2) out alone takes 0.46 um. The rest belongs to both, because the critical path moves to the other family when one is left out. Leaving out poly spacing, npc spacing or the poly contact rules takes nothing off. `python -m ubmorph build fa_cx_1 --explain` prints the critical path.
+
+### History of the width
+
+| step | width |
+|---|---|
+| first landing, a dogleg through a break for every crossing | 16.56 um (36 sites) |
+| diagonal spacing, licon.5a at end contacts, one npc box per run | 16.10 um (35 sites) |
+| staggered poly contacts | 16.10 um |
+| met1 trunks over the rows with vias on the strips | 15.18 um (33 sites) |
+| cycles broken on met1 first, row tracks offered first | 15.18 um |
+| contacts off centre beside crossing strips, COUT inverter before SUM | 14.72 um (32 sites) |
+
+### Still open
+
+The cell is 32 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at. An exhaustive search over every pairing of n and p devices on a shared gate, run once while this order was chosen, found no order with fewer than four breaks, and one with four exists. With the present router no four-break order routes: module 1 with its inverters in one diffusion run puts H, HN, BN, BB, A and AN over the same columns, which is more nets than the channel has tracks. Getting there needs li1 in the channel used for more than branches, or a placer that alternates crossing and non-crossing columns, and both remain open.
 
 ## Double height
 
