@@ -19,16 +19,22 @@ def shapes_of(layout, layer):
     return sorted((shape for shape in layout.shapes if shape.layer == layer), key=lambda shape: shape.x0)
 
 
+def two_gates(rules, case):
+    """The layout of a two-gate case, its gate lines and poly contacts, with the gates at the contacted pitch."""
+    layout = build_layout(load_source(CASES / case, rules), rules)
+    gates = [shape for shape in shapes_of(layout, "poly") if shape.name.startswith("poly") and "pad" not in shape.name]
+    contacts = [shape for shape in shapes_of(layout, "licon") if shape.name.startswith("pc")]
+    assert len(gates) == 2
+    assert round(gates[1].x0 - gates[0].x0, 4) == 0.42
+    return layout, gates, contacts
+
+
 # STAGGERED POLY CONTACTS
 
 def test_staggered_contacts_at_contacted_pitch(rules):
-    layout = build_layout(load_source(CASES / "good_inv2.toml", rules), rules)
-    gates = [shape for shape in shapes_of(layout, "poly") if shape.name.startswith("poly") and "pad" not in shape.name]
-    assert len(gates) == 2
-    assert round(gates[1].x0 - gates[0].x0, 4) == 0.42
+    layout, gates, contacts = two_gates(rules, "good_inv2.toml")
 
-    # contacts two heights apart, one npc box over both, and no npc.1 arc between them
-    contacts = [shape for shape in shapes_of(layout, "licon") if shape.name.startswith("pc")]
+    # contacts two heights apart under one npc box, so no npc.1 arc parts them
     assert round(abs(contacts[1].y0 - contacts[0].y0), 4) >= 0.48
     boxes = [box for box in layout.fixed if box[0] == "npc"]
     assert len(boxes) == 1
@@ -62,12 +68,8 @@ def test_via_pads_on_neighbouring_tracks(rules, gap, arcs):
 # CROSSING COLUMNS
 
 def test_gate_crossing_output_gate_at_least_pitch(rules):
-    layout = build_layout(load_source(CASES / "good_crossing.toml", rules), rules)
-    gates = [shape for shape in shapes_of(layout, "poly") if shape.name.startswith("poly") and "pad" not in shape.name]
-    assert len(gates) == 2
-    assert round(gates[1].x0 - gates[0].x0, 4) == 0.42
+    layout, gates, contacts = two_gates(rules, "good_crossing.toml")
 
     # both contacts leave the gate centre, away from the output strip between them
-    contacts = [shape for shape in shapes_of(layout, "licon") if shape.name.startswith("pc")]
     centres = [round((shape.x0 + shape.x1) / 2 - (gate.x0 + gate.x1) / 2, 4) for shape, gate in zip(contacts, gates)]
     assert centres == [-0.13, 0.13]

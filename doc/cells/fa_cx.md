@@ -185,7 +185,7 @@ Of the routing term, leaving li1 spacing (li.3) out of the compaction alone take
 
 ### Still open
 
-The cell is 32 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at. An exhaustive search over every pairing of n and p devices on a shared gate, run once while this order was chosen, found no order with fewer than four breaks, and one with four exists. With the present router no four-break order routes: module 1 with its inverters in one diffusion run puts H, HN, BN, BB, A and AN over the same columns, which is more nets than the channel has tracks. Getting there needs li1 in the channel used for more than branches, or a placer that alternates crossing and non-crossing columns, and both remain open.
+The cell is 32 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at. An exhaustive search over every pairing of n and p devices on a shared gate, run once while this order was chosen, found no order with fewer than four breaks, and one with four exists. We took the five diffusion runs of that order and tried all 1,920 orders that reorder and mirror them, each with no row trunks and with row trunks on every net that has terminals in both rows. None routes with the present router. Module 1 with its inverters in one diffusion run puts H, HN, BN, BB, A and AN over the same columns, six nets for six tracks of which two can only serve strips in the rows, and the mux cycles there have no break to dogleg through. Getting there needs li1 in the channel used for more than branches, or a placer that alternates crossing and non-crossing columns, and both remain open.
 
 ## Double height
 
