@@ -181,8 +181,9 @@ class Builder:
 
     def offsets(self, slots, reach, gate_pads):
         """A gate whose contact li1 meets the strip of one neighbouring column in y, and not the other,
-        takes its contact off the gate centre, away from that strip, where no gate follows on the far
-        side to pay for it (a break or the cell edge)."""
+        may take its contact off the gate centre, away from that strip. By default only those with no
+        gate following on the far side (a break or the cell edge) do, because the shifted poly pad
+        costs as much there as it saves; build_layout tries the rest one by one."""
         space = self.rule("li.3")
         pad_half = self.rule("licon.1") / 2 + self.rule("li.5")
         shifts = {}
@@ -378,7 +379,7 @@ class Builder:
         # TRUNKS
         placed_vias = {}
         drops = {(name, terminal.slot, terminal.side): (low, high)
-                 for name, terminal, low, high in getattr(routing, "drops", [])}
+                 for name, terminal, low, high in routing.drops}
         for wire in routing.wires:
             y = tracks[wire.track]
             ends = [self.li1[(t.slot, t.side, tuple(t.gate_rows))] for t in wire.terminals]

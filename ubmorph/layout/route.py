@@ -43,7 +43,9 @@ class Routing:
     wires: list
     fixed: list                  # terminals of nets that need no trunk
     doglegs: list = field(default_factory=list)
-    met1_um: float = 0.0
+    jogs: dict = field(default_factory=dict)     # (net, column) -> li1 of a dogleg through a free column
+    vias: list = field(default_factory=list)     # (wire name, terminal, height)
+    drops: list = field(default_factory=list)    # (wire name, terminal, low, high) of met1 down to a via
 
 
 class Channel:
