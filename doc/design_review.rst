@@ -119,7 +119,7 @@ A second reading of the plan (issue 5) raised four cases, all in characterisatio
 Review of the router change
 ---------------------------
 
-The router change (met1 crossings, vias on diffusion strips, staggered poly contacts, diagonal spacing and integer solving) was reviewed once, and the findings are in the design review of the architecture. The rows below are the ones built so far, with the tests that hold them.
+The design review of the architecture lists its findings on the router change (met1 crossings, vias on diffusion strips, staggered poly contacts, diagonal spacing and integer solving). Each row below gives the fix, the test that holds it and how far it is built.
 
 .. list-table::
    :header-rows: 1
