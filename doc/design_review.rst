@@ -159,5 +159,5 @@ The design review of the architecture lists its findings on the router change (m
      - The channel height is not budgeted. Staggered contacts need 1.075 um between n and p diffusion and a split-gate column 1.135 um, so a 1.0 um pull-up beside a 0.42 um nfet in ubm_dh leaves room for neither.
      - medium
      - Channel minima in the rule table, checked per column, with a fallback to one contact height that the least-width estimate counts.
-     - A ubm_dh case of a split column beside a 1.0 um pull-up.
-     - Partly built. A gate column takes the second contact height only where the contact window holds both heights (so the output inverters of fa_cx_1 keep one), but the minima are not in the rule table yet and nothing checks split-gate columns.
+     - tests/test_rules.py (both minima equal the sum of their rules), tests/test_dense.py (a 0.65 / 1.0 um column keeps one contact height and ``--explain`` says so, a 0.42 / 0.64 um column takes two). The ubm_dh case of a split column beside a 1.0 um pull-up is not written yet.
+     - Partly built. channel.staggered and channel.split are in the rule table, and a gate column takes the second contact height only where its channel holds channel.staggered (the output inverters of fa_cx_1 keep one). Split-gate columns are not checked against channel.split yet, because no cell has one and ubm_dh is not drawn.

@@ -73,3 +73,15 @@ def test_gate_crossing_output_gate_at_least_pitch(rules):
     # both contacts leave the gate centre, away from the output strip between them
     centres = [round((shape.x0 + shape.x1) / 2 - (gate.x0 + gate.x1) / 2, 4) for shape, gate in zip(contacts, gates)]
     assert centres == [-0.13, 0.13]
+
+
+# CHANNEL MINIMA
+
+@pytest.mark.parametrize("case, single", [("good_inv.toml", ["slot 1: channel 0.600 um"]), ("good_inv2.toml", [])])
+def test_single_contact_height_where_the_channel_is_short(rules, case, single):
+    layout = build_layout(load_source(CASES / case, rules), rules)
+    lines = layout.report["single_height"]
+    assert len(lines) == len(single)
+    for line, expected in zip(lines, single):
+        assert expected in line
+        assert "under channel.staggered 1.075 um" in line

@@ -120,3 +120,17 @@ def test_template_on_grid(rules, name):
     for half in template["halves"]:
         values.extend((half["ndiff_edge"], half["pdiff_edge"]))
     assert [value for value in values if not on_grid(value)] == []
+
+
+# CHANNEL MINIMA
+
+def test_channel_minima_from_their_rules(rules):
+    value = rules.value
+    contact_to_pdiff = value("licon.9") + value("nsd.5a")
+    pad = value("licon.1") + 2 * value("licon.8a")
+
+    # two heights one stagger pitch apart (0.48 um), or an n pad and a p pad whose poly keeps poly.2
+    staggered = value("licon.14") + 0.48 + value("licon.1") + contact_to_pdiff
+    split = value("licon.14") + pad + value("poly.2") + value("licon.1") + contact_to_pdiff
+    assert round(staggered, 4) == value("channel.staggered")
+    assert round(split, 4) == value("channel.split")

@@ -243,9 +243,16 @@ class Builder:
                     if wire.dropped(terminal):
                         pinned[terminal.slot] = self.channel.pad_y(terminal, tracks[wire.track])
         previous = None
+        self.single_height = []
         for slot in sorted(heights):
             low, high = windows[slot]
-            candidates = [low] + ([round(low + pitch, 4)] if low + pitch <= high + 1e-9 else [])
+            column = self.diffusion_height[slot]
+            channel = round((self.pdiff_edge - column["p"]) - (self.ndiff_edge + column["n"]), 4)
+            fits = channel >= self.rule("channel.staggered") - 1e-9 and low + pitch <= high + 1e-9
+            candidates = [low] + ([round(low + pitch, 4)] if fits else [])
+            if not fits:
+                self.single_height.append(f"one contact height in slot {slot}: channel {channel:.3f} um, "
+                                          f"under channel.staggered {self.rule('channel.staggered'):.3f} um")
             if slot in pinned:
                 candidates = [pinned[slot]]
             ys = heights[slot]
@@ -763,6 +770,7 @@ def build_layout(cell, rules, template="sh"):
         "vias": sum(1 for shape in shapes if shape.layer == "mcon"),
         "doglegs": builder.routing.doglegs,
         "critical": builder.graph.explain(),
+        "single_height": builder.single_height,
     }
     return Layout(builder.name, tpl, width, tpl["height"], shapes, fixed, pins, labels, report)
 
@@ -820,7 +828,8 @@ def build_spacer(cell, rules, template):
             fixed.extend(tap_shapes(taps[entry["type"]], width, rules))
     report = {"raw_width": width, "width": width, "height": tpl["height"],
               "area": round(width * tpl["height"], 4), "transistors": 0, "met1_trunks": 0,
-              "li1_trunks": 0, "met1_um": 0.0, "vias": 0, "doglegs": [], "critical": []}
+              "li1_trunks": 0, "met1_um": 0.0, "vias": 0, "doglegs": [], "critical": [],
+              "single_height": []}
     return Layout(name, tpl, width, tpl["height"], [], fixed, pins, labels, report)
 
 

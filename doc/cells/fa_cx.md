@@ -143,7 +143,7 @@ The generator draws the cell as follows:
 
 - Every spacing between shapes on different heights is measured along the diagonal, as both signoff decks measure it (Magic runs with `drc euclidean on`).
 - An end contact with 0.06 um of diffusion above and below it takes 0.04 um in x (licon.5a in place of licon.5c).
-- Poly contacts of shared gates take one of two heights 0.48 um apart, alternating along each run of gates one contact apart, and neighbouring contacts share one npc box.
+- Poly contacts of shared gates take one of two heights 0.48 um apart, alternating along each run of gates one contact apart, and neighbouring contacts share one npc box. A column whose channel is under channel.staggered (1.075 um) keeps one height, which `--explain` lists. In fa_cx_1 these are the two output inverters, whose 0.65 / 1.0 um devices leave 0.60 um.
 - A gate whose contact li1 meets a crossing strip on one side only takes its contact 0.13 um off the gate centre, away from the strip.
 - A net with terminals in both rows may run a met1 trunk over a row, with vias on its strips, so that those strips stay out of the channel. fa_cx_1 does this for BB.
 - A vertical constraint cycle is first broken on met1, with vias on the terminals' own strips, and a dogleg through a break is the fallback. fa_cx_1 routes with one dogleg and no met1 crossing.
