@@ -27,10 +27,7 @@ class Rules:
             if entry.get("unit") == "um2":
                 continue
             value = self._need(entry, "value", f"rule.{name}.")
-            count = round(value / self.grid)
-            if abs(count * self.grid - value) > 1e-9:
-                raise RuleError(f"{self.path}: rule {name} = {value} um is off the {self.grid} um grid")
-            self.step_counts[name] = count
+            self.step_counts[name] = self.to_steps(value, f"{self.path}: rule {name}")
 
     def _need(self, table, key, where):
         if key not in table:
