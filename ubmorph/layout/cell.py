@@ -1,12 +1,16 @@
 import math
 from dataclasses import dataclass, field
 
-from ubmorph.layout.compact import CompactionError, Graph, Shape, diagonal_steps, round_up
+from ubmorph.layout.compact import LEFT, RIGHT, CompactionError, Graph, Shape, diagonal_steps, round_up
 from ubmorph.layout.place import place
 from ubmorph.layout.route import Channel, RouteError, Terminal, Wire
 from ubmorph.source import SUPPLIES
 
 LIBRARY = {"sh": "ubm_sh", "dh": "ubm_dh"}
+
+# same-layer spacing of each compacted layer; half of it keeps every shape from the cell edge
+SPACING = {"diff": "difftap.3", "poly": "poly.2", "licon": "licon.2", "li1": "li.3", "mcon": "ct.2",
+           "met1": "m1.2", "npc": "npc.1"}
 
 
 @dataclass
@@ -516,20 +520,11 @@ class Builder:
         return round(gap / self.rules.grid)
 
     def spacing(self):
-        pairs = {
-            "diff": "difftap.3",
-            "poly": "poly.2",
-            "licon": "licon.2",
-            "li1": "li.3",
-            "mcon": "ct.2",
-            "met1": "m1.2",
-            "npc": "npc.1",
-        }
         shapes = list(self.graph.shapes.values())
         by_layer = {}
         for shape in shapes:
             by_layer.setdefault(shape.layer, []).append(shape)
-        for layer, name in pairs.items():
+        for layer, name in SPACING.items():
             distance = self.step(name)
             group = by_layer.get(layer, [])
             for first in group:
@@ -630,14 +625,14 @@ class Builder:
 
         # left edge: from the edge to the first run or an implant width, whichever is further
         left = self.shape("psdm_left", "psdm", None, floor, top, (-1, -1))
-        graph.tie("LEFT", left.left, 0, "nsd.1", "psdm at the cell edge")
+        graph.tie(LEFT, left.left, 0, "nsd.1", "psdm at the cell edge")
         graph.arc(left.left, left.right, width, "nsd.1", "psdm at the template level by the cell edge")
         graph.arc(pieces[0].left, left.right, 0, "nsd.1", "psdm at the cell edge reaches the first run")
 
         # right edge: an implant width back from the edge, and the last run's level carried up to it
         columns = len(self.placement.slots)
         right = self.shape("psdm_right", "psdm", None, floor, top, (columns, columns))
-        graph.tie(right.left, "RIGHT", width, "nsd.1", "psdm at the template level by the cell edge")
+        graph.tie(right.left, RIGHT, width, "nsd.1", "psdm at the template level by the cell edge")
         graph.arc(right.left, right.right, width, "nsd.1", "psdm at the template level by the cell edge")
         last = pieces[-1]
         tail = self.shape("psdm_tail", "psdm", None, last.y0, top, (last.span[1] + 1, columns))
@@ -648,14 +643,12 @@ class Builder:
 
     def finish(self):
         graph = self.graph
-        margins = {"diff": "difftap.3", "poly": "poly.2", "licon": "licon.2", "li1": "li.3", "mcon": "ct.2",
-                   "met1": "m1.2", "npc": "npc.1"}
         for shape in graph.shapes.values():
             if shape.layer == "psdm":
                 continue
-            margin = (self.step(margins[shape.layer]) + 1) // 2
-            graph.arc("LEFT", shape.left, margin, "boundary", f"{shape.layer} half spacing to the cell edge")
-            graph.arc(shape.right, "RIGHT", margin, "boundary", f"{shape.layer} half spacing to the cell edge")
+            margin = (self.step(SPACING[shape.layer]) + 1) // 2
+            graph.arc(LEFT, shape.left, margin, "boundary", f"{shape.layer} half spacing to the cell edge")
+            graph.arc(shape.right, RIGHT, margin, "boundary", f"{shape.layer} half spacing to the cell edge")
         raw = graph.solve()
         site = self.template["site_width"]
         width = round_up(raw, site)
