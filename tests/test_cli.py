@@ -28,7 +28,7 @@ def test_route_error_is_one_line(tmp_path):
     assert result.stdout == ""
     lines = result.stderr.splitlines()
     assert len(lines) == 1
-    assert lines[0].startswith("ubmorph: ubm_sh__bad_route: route: no dogleg breaks the trouble at ")
+    assert lines[0].startswith("ubmorph: ubm_sh__bad_route: route: the channel assignment has no solution")
     assert [path.name for path in tmp_path.rglob("*") if path.is_file()] == []
 
 

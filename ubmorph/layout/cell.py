@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 
 from ubmorph.layout.compact import LEFT, RIGHT, CompactionError, Graph, Shape, diagonal_steps, round_up
 from ubmorph.layout.place import place
-from ubmorph.layout.route import Channel, RouteError, Terminal, Wire
+from ubmorph.layout.assign import Assigner, Geometry
+from ubmorph.layout.route import Channel, RouteError, Routing, Terminal, Wire
 from ubmorph.source import SUPPLIES
 
 LIBRARY = {"sh": "ubm_sh", "dh": "ubm_dh"}
@@ -33,7 +34,9 @@ def snap(value, grid=0.005):
 class Builder:
     """Turns one cell source into compacted geometry for one template."""
 
-    def __init__(self, cell, rules, template="sh", split=None, shifted=None):
+    def __init__(self, cell, rules, template="sh", split=None, shifted=None, router="assign", solved=None):
+        self.router = router
+        self.solved = solved              # a channel assignment already made for this cell
         self.split = dict(split or {})
         self.shifted = shifted           # gates to shift off centre; None takes those beside a break or edge
         self.cell = cell
@@ -175,13 +178,127 @@ class Builder:
                           self.rule("li.1") / 2, self.li_low, self.li_high, 0.35,
                           self.rule("licon.1") / 2 + self.rule("li.5"),
                           metal_geometry(self.rules))
-        free = [number for number, slot in enumerate(slots) if slot.kind == "gap"]
-        routing = channel.route(wires, fixed, free)
+        self.pad_heights = None
+        if self.router == "assign" and self.solved is not None:
+            routing, self.pad_heights, self.height_notes, self.assigner = self.solved
+            self.channel = self.assigner.channel
+        elif self.router == "assign":
+            routing = self.assign(channel, slots, by_net, fixed)
+            self.solved = (routing, self.pad_heights, self.height_notes, self.assigner)
+        else:
+            free = [number for number, slot in enumerate(slots) if slot.kind == "gap"]
+            routing = channel.route(wires, fixed, free)
         self.routing = routing
-        self.channel = channel
+        if self.router != "assign":
+            self.channel = channel
         self.contacts = contacts
         self.draw(slots, routing)
         return self.finish()
+
+    def gate_heights(self, slot_index):
+        """Candidate heights of a gate's poly contact: the lowest in its window, and one contact pitch
+        above it where the channel takes two."""
+        low, high = self.pad_window(slot_index, None)
+        column = self.diffusion_height[slot_index]
+        channel = round((self.pdiff_edge - column["p"]) - (self.ndiff_edge + column["n"]), 4)
+        pitch = self.pad_pitch()
+        if channel >= self.rule("channel.staggered") - 1e-9 and low + pitch <= high + 1e-9:
+            return [low, snap(low + pitch)], None
+        note = (f"one contact height in slot {slot_index}: channel {channel:.3f} um, "
+                f"under channel.staggered {self.rule('channel.staggered'):.3f} um")
+        return sorted({low, high}), note
+
+    def assign(self, channel, slots, by_net, fixed):
+        """Tracks, layers, drops and poly contact heights for every net at once (assign.Assigner)."""
+        rule = self.rule
+        columns = {}
+        x = 0.0
+        previous = None
+        for number, slot in enumerate(slots):
+            if previous is not None:
+                kinds = {previous.kind, slot.kind}
+                if kinds == {"gate", "contact"}:
+                    x += rule("licon.1") / 2 + rule("licon.11a") + 0.075
+                else:
+                    x += rule("licon.1") / 2 + rule("licon.5a") + rule("difftap.3") / 2
+            columns[number] = round(x, 4)
+            previous = slot
+        heights = {}
+        self.height_notes = {}
+        for number, slot in enumerate(slots):
+            if slot.kind == "gate":
+                heights[number], note = self.gate_heights(number)
+                if note:
+                    self.height_notes[number] = note
+        decompositions = {}
+        lone = []
+        rest = []
+        for terminal in fixed:
+            (lone if terminal.side == "g" else rest).append(terminal)
+        for net, group in sorted(by_net.items()):
+            if net in SUPPLIES or len(group) == 1:
+                continue
+            choices = [[Wire(net, net, list(group))]]
+            seen = set()
+            for rows in ("np",):
+                wires = row_split(net, group, rows)
+                key = tuple(tuple(sorted((t.slot, t.side) for t in w.terminals)) for w in wires)
+                if len(wires) > 1 and key not in seen:
+                    seen.add(key)
+                    choices.append(wires)
+            reached = sorted({terminal.slot for terminal in group})
+            if len(reached) > 2:
+                # a trunk from each terminal column to the next, so that the net may change track there
+                chain = []
+                for index, (first, second) in enumerate(zip(reached, reached[1:])):
+                    members = [terminal for terminal in group if terminal.slot in (first, second)]
+                    chain.append(Wire(f"{net}_{index}", net, members))
+                choices.append(chain)
+            decompositions[net] = choices
+        geometry = Geometry(
+            li_space=rule("li.3"), m1_space=rule("m1.2"), li_half=rule("li.1") / 2,
+            pad_x_half=rule("ct.1") / 2 + rule("m1.5"), drop_x_half=rule("ct.1") / 2 + rule("m1.4"),
+            pad_y_half=rule("ct.1") / 2 + rule("m1.4"),
+            poly_pad_half=rule("licon.1") / 2 + rule("licon.8"),
+            poly_pad_y_half=rule("licon.1") / 2 + rule("licon.8a"), poly_space=rule("poly.2"),
+            via_half=rule("ct.1") / 2, via_space=rule("ct.2"),
+            pad_shift=rule("li.3") + rule("li.1") - (0.075 + rule("licon.11a") + rule("licon.1") / 2),
+            poly_half=0.075,
+            rail_low=self.template["rail_met1"] / 2, rail_high=self.template["height"] - self.template["rail_met1"] / 2,
+            grid=self.rules.grid)
+        # trunks may also run at the poly contact heights, where they pass gates whose contacts sit at the
+        # other height and meet those of their own net
+        tracks = sorted(set(channel.tracks) | {height for values in heights.values() for height in values})
+        channel = Channel(tracks, channel.spacing, channel.via_pad, channel.wire_half, channel.limit_low,
+                          channel.limit_high, channel.max_jog, channel.pad_half, channel.metal)
+        self.channel = channel
+        assigner = Assigner(channel, geometry, columns, heights, decompositions, rest, lone)
+        wires, chosen = assigner.solve()
+        self.assigner = assigner
+        self.pad_heights = chosen
+
+        # gate terminals take the chosen height as their window, so that branches, vias and drops meet it
+        windows = {}
+        for wire in wires:
+            for index, terminal in enumerate(wire.terminals):
+                if terminal.side == "g":
+                    height = chosen[terminal.slot]
+                    key = id(terminal)
+                    if key not in windows:
+                        windows[key] = Terminal(terminal.net, terminal.slot, "g", height, height, terminal.gate_rows)
+                    wire.terminals[index] = windows[key]
+        fixed_all = list(rest)
+        half = rule("li.1") / 2
+        for terminal in lone:
+            height = chosen[terminal.slot]
+            fixed_all.append(Terminal(terminal.net, terminal.slot, "g", height - half, height + half,
+                                      terminal.gate_rows))
+        routing = Routing(list(channel.tracks), wires, fixed_all, [])
+        routing.jogs = {}
+        routing.vias = channel.vias(wires)
+        routing.drops = [(wire.name, terminal, *channel.drop(terminal, channel.tracks[wire.track]))
+                         for wire in wires for terminal in wire.terminals if wire.dropped(terminal)]
+        return routing
 
     def offsets(self, slots, reach, gate_pads):
         """A gate whose contact li1 meets the strip of one neighbouring column in y, and not the other,
@@ -248,6 +365,18 @@ class Builder:
                         pinned[terminal.slot] = self.channel.pad_y(terminal, tracks[wire.track])
         previous = None
         self.single_height = []
+        if self.pad_heights is not None:
+            for slot in sorted(heights):
+                if slot in self.height_notes:
+                    self.single_height.append(self.height_notes[slot])
+                # the branches already reach from the chosen height to each track, or hold only the
+                # pad where the trunk drops to a via on it
+                choice = self.pad_heights[slot]
+                key = (slot, "g", ("n", "p"))
+                gate_pads[key] = [choice]
+                low, high = reach.get(key, (choice - pad_half, choice + pad_half))
+                reach[key] = (min(low, choice - pad_half), max(high, choice + pad_half))
+            return
         for slot in sorted(heights):
             low, high = windows[slot]
             column = self.diffusion_height[slot]
@@ -300,7 +429,12 @@ class Builder:
         self.stagger(routing, reach, gate_pads)
 
         self.shift_candidates = set()
-        self.pad_shift = self.offsets(slots, reach, gate_pads)
+        if self.pad_heights is not None:
+            need = self.step("li.3") + self.step("li.1") - (self.step("poly.1a") // 2 + self.step("licon.11a")
+                                                             + self.step("licon.1") // 2)
+            self.pad_shift = {slot: way * need for slot, way in self.assigner.shifts.items() if way}
+        else:
+            self.pad_shift = self.offsets(slots, reach, gate_pads)
         self.anchor = {}
         self.licons = {}
         self.li1 = {}
@@ -423,8 +557,9 @@ class Builder:
                     placed_vias[key] = pad
                 else:
                     pad = self.shape(f"m1drop_{wire.name}", "met1", wire.net, dropped[0], dropped[1], end.span)
-                    graph.tie(pad.left, via.left, self.step("m1.4"), "m1.4", "met1 down to its via")
-                    graph.tie(via.right, pad.right, self.step("m1.4"), "m1.4", "met1 down to its via")
+                    side = "m1.5" if terminal.side in ("n", "p") else "m1.4"
+                    graph.tie(pad.left, via.left, self.step(side), side, "met1 down to its via")
+                    graph.tie(via.right, pad.right, self.step(side), side, "met1 down to its via")
                 pads.append(pad)
             pads.sort(key=lambda shape: shape.span[0])
             trunk = self.shape(f"m1_{wire.name}", "met1", wire.net, y - rule("m1.1") / 2, y + rule("m1.1") / 2,
@@ -700,7 +835,7 @@ def build_layout(cell, rules, template="sh"):
     raw, width = builder.build()
 
     def narrower(split, shifted):
-        trial = Builder(cell, rules, template, split, shifted)
+        trial = Builder(cell, rules, template, split, shifted, builder.router, builder.solved)
         try:
             trial_raw, trial_width = trial.build()
         except (RouteError, CompactionError):
@@ -709,7 +844,7 @@ def build_layout(cell, rules, template="sh"):
 
     # row trunks net by net, then contacts off the gate centre beside crossing strips, each kept where
     # the compacted cell comes out narrower
-    for sweep in range(2):
+    for sweep in range(2 if builder.router != "assign" else 0):
         improved = False
         for net in splittable(builder):
             rows = "" if builder.split.get(net) else "np"

@@ -84,9 +84,13 @@ class Channel:
     def drop(self, terminal, y):
         """The met1 that joins a dropped terminal's via to the trunk at height y, as (low, high)."""
         access = self.access_y(terminal, y)
-        if access < y:
-            return access - self.metal["end"], y + self.metal["half"]
-        return y - self.metal["half"], access + self.metal["end"]
+        end = self.metal["pad_half"] if terminal.side in ("n", "p") else self.metal["end"]
+        return min(access - end, y - self.metal["half"]), max(access + end, y + self.metal["half"])
+
+    def drop_half(self, terminal):
+        """Half width in x of a drop. On a strip the via sits one track from the rail, so its met1 takes
+        the wider m1.5 enclosure in x and the narrow one in y; on a poly contact pad the other way round."""
+        return self.metal["end"] if terminal.side in ("n", "p") else self.metal["pad_half"]
 
     def branch(self, terminal, y, dropped=False):
         """The li1 a terminal needs to reach track height y, as (low, high)."""

@@ -1,0 +1,109 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from ubmorph.layout import assign
+from ubmorph.layout.cell import Builder, build_layout
+from ubmorph.layout.route import RouteError
+from ubmorph.rules import load_rules
+from ubmorph.source import load_source
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load_rules()
+
+
+@pytest.fixture(autouse=True)
+def own_cache(tmp_path, monkeypatch):
+    monkeypatch.setenv("UBMORPH_CACHE", str(tmp_path / "cache"))
+
+
+def built(rules, case):
+    builder = Builder(load_source(CASES / case, rules), rules)
+    builder.build()
+    return builder
+
+
+# CROSSING CYCLE
+
+def test_crossing_cycle_takes_met1_without_a_break(rules):
+    builder = built(rules, "good_cycle.toml")
+    assert not any(slot.kind == "gap" for slot in builder.placement.slots)
+    wires = {wire.net: wire for wire in builder.routing.wires}
+    assert set(wires) == {"X", "Y"}
+    dropped = [wire for wire in wires.values() if wire.drops]
+    assert len(dropped) == 1 and dropped[0].layer == "met1"
+
+
+def test_strip_ends_in_a_via_over_its_row(rules):
+    builder = built(rules, "good_cycle.toml")
+    wire = next(wire for wire in builder.routing.wires if wire.drops)
+    (slot, side), = wire.drops
+    strip = builder.li1[(slot, side, ())]
+    vias = [shape for shape in builder.graph.shapes.values()
+            if shape.layer == "mcon" and shape.span == (slot, slot) and shape.net == wire.net]
+    assert len(vias) == 1
+    via = vias[0]
+
+    # the via sits on the strip inside its own diffusion row, and the strip stays out of the channel
+    assert strip.y0 - 1e-9 <= via.y0 and via.y1 <= strip.y1 + 1e-9
+    edge = builder.pdiff_edge if side == "p" else builder.ndiff_edge
+    height = builder.diffusion_height[slot][side]
+    low, high = (edge - height, edge) if side == "p" else (edge, edge + height)
+    assert low - 1e-9 <= (via.y0 + via.y1) / 2 <= high + 1e-9
+    assert strip.y1 - strip.y0 < 0.5
+
+
+# CONTACT SHIFTS
+
+def test_contacts_leave_a_crossing_strip_between_them(rules):
+    builder = built(rules, "good_crossing.toml")
+    gates = sorted(builder.assigner.shifts)
+    assert [builder.assigner.shifts[gate] for gate in gates] == [-1, 1]
+
+
+# NO SOLUTION
+
+def test_too_many_crossing_nets_has_no_assignment(rules):
+    with pytest.raises(RouteError, match="no solution"):
+        built(rules, "bad_route.toml")
+
+
+# STORED SOLUTIONS
+
+def stored(tmp_path):
+    return sorted((tmp_path / "cache" / "assign").glob("*.json"))
+
+
+def test_stored_solution_gives_the_same_layout(rules, tmp_path):
+    first = build_layout(load_source(CASES / "good_cycle.toml", rules), rules)
+    files = stored(tmp_path)
+    assert len(files) == 1
+    second = build_layout(load_source(CASES / "good_cycle.toml", rules), rules)
+    assert [(s.name, s.x0, s.y0, s.x1, s.y1) for s in first.shapes] == \
+           [(s.name, s.x0, s.y0, s.x1, s.y1) for s in second.shapes]
+
+
+@pytest.mark.parametrize("text", ["", "{not json", json.dumps({"status": "FEASIBLE"}),
+                                  json.dumps({"status": "FEASIBLE", "objective": 0, "values": [1]}),
+                                  json.dumps({"status": "INFEASIBLE", "objective": 0, "values": []})])
+def test_garbled_stored_solution_is_solved_again(rules, tmp_path, text):
+    first = build_layout(load_source(CASES / "good_cycle.toml", rules), rules)
+    path, = stored(tmp_path)
+    path.write_text(text)
+    second = build_layout(load_source(CASES / "good_cycle.toml", rules), rules)
+    assert second.width == first.width
+    assert json.loads(path.read_text())["values"]
+
+
+def test_unwritable_cache_still_builds(rules, tmp_path, monkeypatch):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    monkeypatch.setenv("UBMORPH_CACHE", str(blocker))
+    layout = build_layout(load_source(CASES / "good_cycle.toml", rules), rules)
+    assert layout.width > 0
+    assert assign.Stored.folder().parent == blocker

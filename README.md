@@ -9,7 +9,7 @@ We build two libraries from the same sources. ubm_sh uses a single-height templa
 On a fresh machine, two commands are needed:
 
 ```sh
-make          # creates .venv (gdstk, networkx, pytest from PyPI) and builds every cell and view into build/
+make          # creates .venv (gdstk, networkx, ortools, pytest from PyPI) and builds every cell and view into build/
 make check    # unit tests, rebuild, our licon.9 check, then signoff run signoff/ubmorph.toml, whole
 ```
 
