@@ -20,6 +20,7 @@ TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
 MCON = (67, 44)
+MET1 = (68, 20)
 
 
 def build(project, out, cell):
@@ -115,6 +116,16 @@ def check_contact_to_gate(clean, patched):
 
 def check_dropped_via(clean, patched):
     assert len(signal_mcons(patched)) == len(signal_mcons(clean)) - 1
+
+    # the missing via is one that met1 reaches by a drop in the clean cell, taller than the 0.23 um pad
+    # of a via on a trunk
+    before = boxes(clean)[MCON]
+    after = boxes(patched)[MCON]
+    missing = [via for via in before if not any(inside(via, other) and inside(other, via) for other in after)]
+    assert len(missing) == 1
+    drops = [metal for metal in boxes(clean)[MET1]
+             if inside(missing[0], metal) and metal[3] - metal[1] > 0.23 + EPSILON]
+    assert drops
 
 
 def check_dropped_sum_contact(clean, patched):
