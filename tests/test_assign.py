@@ -1,4 +1,5 @@
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from ubmorph.rules import load_rules
 from ubmorph.source import load_source
 
 CASES = Path(__file__).parent / "cases"
+CACHE = os.environ.get("UBMORPH_CACHE")     # the build's own store, which fa_cx_1 is already solved into
 
 
 @pytest.fixture(scope="module")
@@ -60,10 +62,21 @@ def test_strip_ends_in_a_via_over_its_row(rules):
 
 # CONTACT SHIFTS
 
-def test_contacts_leave_a_crossing_strip_between_them(rules):
-    builder = built(rules, "good_crossing.toml")
-    gates = sorted(builder.assigner.shifts)
-    assert [builder.assigner.shifts[gate] for gate in gates] == [-1, 1]
+def test_contacts_move_only_away_from_a_crossing_strip(rules, monkeypatch):
+    if CACHE is None:
+        monkeypatch.delenv("UBMORPH_CACHE")
+    else:
+        monkeypatch.setenv("UBMORPH_CACHE", CACHE)
+    builder = Builder(load_source(Path(__file__).parent.parent / "cells" / "fa_cx_1.toml", rules), rules)
+    builder.build()
+    shifts = {slot: way for slot, way in builder.assigner.shifts.items() if way}
+    assert shifts
+    for slot, way in shifts.items():
+        pad = builder.li1[(slot, "g", ("n", "p"))]
+        left = [shape for shape in builder.graph.shapes.values()
+                if shape.layer == "li1" and shape.span == (slot - way, slot - way) and shape.net != pad.net
+                and shape.y0 < pad.y1 + 0.17 and pad.y0 < shape.y1 + 0.17]
+        assert left, f"gate {slot} moved off centre with no strip beside it to leave"
 
 
 # NO SOLUTION

@@ -137,40 +137,40 @@ The settled values and the single-input arcs are correct, so timing analysis is 
 
 ## Layout in ubm_sh
 
-The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Each transmission-gate mux crosses its two data nets between the rows (BN over BB on one side of the output, BB over BN on the other), which makes a cycle in the channel router's vertical constraint graph. Module 1 breaks the diffusion after each mux output, so the router has free columns for doglegs there, and modules 2 and 3 use the breaks that their p rows need anyway. The COUT inverter comes before the SUM inverter, because the cell compacts one site narrower that way.
+The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Module 1 is one diffusion run in each row, so its four muxes share their data contacts, and H and HN each join their n and p devices in one column. Modules 2 and 3 keep the breaks that their p rows need. The inverters sit in pairs on a shared supply contact (AN and BN, BB and CN, COUT and SUM), and CB stands alone. There are six diffusion breaks in all.
 
-The generator draws the cell as follows:
-
-- Every spacing between shapes on different heights is measured along the diagonal, as both signoff decks measure it (Magic runs with `drc euclidean on`).
-- An end contact with 0.06 um of diffusion above and below it takes 0.04 um in x (licon.5a in place of licon.5c).
-- Poly contacts of shared gates take one of two heights 0.48 um apart, alternating along each run of gates one contact apart, and neighbouring contacts share one npc box. A column whose channel is under channel.staggered (1.075 um) keeps one height, which `--explain` lists. In fa_cx_1 these are the two output inverters, whose 0.65 / 1.0 um devices leave 0.60 um.
-- A gate whose contact li1 meets a crossing strip on one side only takes its contact 0.13 um off the gate centre, away from the strip.
-- A net with terminals in both rows may run a met1 trunk over a row, with vias on its strips, so that those strips stay out of the channel. fa_cx_1 does this for BB.
-- A vertical constraint cycle is first broken on met1, with vias on the terminals' own strips, and a dogleg through a break is the fallback. fa_cx_1 routes with one dogleg and no met1 crossing.
+The channel is routed by one constraint model for the whole cell (the channel assignment, ubmorph/layout/assign.py). Each net is one trunk, a trunk per row joined by a third, or a trunk from each of its columns to the next. Each trunk takes a track and a layer. A met1 trunk reaches each branch through a via on the trunk, or drops to a via on the terminal's own strip or poly contact. Each poly contact takes one of two heights 0.48 um apart, and sits on its gate or 0.13 um to either side. Shapes of different nets in one column must keep their spacing. Shapes in neighbouring columns may come closer than their spacing at the contacted pitch, and the model counts the push that the compactor would then give and takes the assignment with the least sum. Every spacing is measured along the diagonal, as both signoff decks measure it.
 
 | figure | ubm_sh__fa_cx_1 | kit fa_1 | kit fah_1 |
 |---|---|---|---|
-| width | 14.72 um (32 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
-| area | 40.04 um2 | 20.02 um2 | 33.78 um2 |
-| transistors | 30 | 28 | |
-| met1 lines off the rails | 12 trunks, 57.87 um in all | 3 | 12 shapes |
-| li1 trunks | 3 | | |
-| mcon vias off the rails | 47 | 9 | 16 |
+| width | 12.88 um (28 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
+| area | 35.03 um2 | 20.02 um2 | 33.78 um2 |
+| transistors | 30 | 28 | 32 |
+| met1 lines off the rails | 16 trunks, 52.82 um in all, 12 shapes once merged | 3 | 12 shapes |
+| li1 trunks | 5 | | |
+| mcon vias off the rails | 40 | 9 | 16 |
 
-Our figures come from `python -m ubmorph build fa_cx_1` on the commit that last changed this table, and the kit's met1 and mcon counts from reading its GDS (shapes that lie wholly between the rails). On the same commit the cell passed drc, lvs, pex, lef, abutment, logic and the four faults in `signoff run signoff/ubmorph.toml`, and the fill cells' LU.2 and LU.3 items passed beside it.
+Our figures come from `python -m ubmorph build fa_cx_1` on the commit that last changed this table, and the kit's met1 and mcon counts from reading its GDS (shapes that lie wholly between the rails). The kit's fa_1 carries A and B on two of its three met1 lines, with 9 vias. On the same commit the cell passed drc, lvs, pex, lef, abutment, logic and the four faults in `signoff run signoff/ubmorph.toml`, and the fill cells' LU.2 and LU.3 items passed beside it.
 
 ### Where the width goes
 
-Before rounding to sites the cell is 14.54 um.
+Before rounding to sites the cell is 12.56 um.
 
 | part | um |
 |---|---|
 | 15 gate columns at the contacted pitch of 0.42 um, and both cell ends | 6.82 |
-| 8 diffusion breaks, 0.52 um each beyond a shared contact | 4.16 |
-| routing: li1 spacing between gate contacts and crossing strips, met1 via pads | 3.56 |
-| rounding to 32 sites | 0.18 |
+| 6 diffusion breaks, 0.52 um each beyond a shared contact | 3.12 |
+| routing: pushes between shapes of different nets in neighbouring columns | 2.56 |
+| three diffusion ends whose contacts lack 0.06 um above and below (licon.5c in place of licon.5a) | 0.06 |
+| rounding to 28 sites | 0.32 |
 
-Of the routing term, leaving li1 spacing (li.3) out of the compaction alone takes 1.93 um off the cell and leaving met1 spacing (m1.2) out alone takes 0.46 um. The rest belongs to both, because the critical path moves to the other family when one is left out. Leaving out poly spacing, npc spacing or the poly contact rules takes nothing off. `python -m ubmorph build fa_cx_1 --explain` prints the critical path.
+The routing term is the channel assignment's own sum, and the compacted width agrees with it to the step. Of the routing term:
+
+- 1.43 um is li1 between a poly contact and a strip that crosses the channel beside it, in 11 gaps at 0.13 um each.
+- 0.13 um is li1 of the two output inverters' contacts against the VGND strip between them, along the diagonal. Their 0.60 um channel keeps one contact height.
+- 1.00 um is met1, a via pad of a gate net beside a via pad of a diffusion net in the next column. Module 1 holds 0.67 um of it.
+
+A second solve of the same model with five times the work limit proved this sum the least for this device order. `python -m ubmorph build fa_cx_1 --explain` prints the critical path.
 
 ### History of the width
 
@@ -182,10 +182,15 @@ Of the routing term, leaving li1 spacing (li.3) out of the compaction alone take
 | met1 trunks over the rows with vias on the strips | 15.18 um (33 sites) |
 | cycles broken on met1 first, row tracks offered first | 15.18 um |
 | contacts off centre beside crossing strips, COUT inverter before SUM | 14.72 um (32 sites) |
+| channel assignment by constraint model, eight breaks as before | 13.34 um (29 sites) |
+| module 1 in one run per row, six breaks | 12.88 um (28 sites) |
 
 ### Still open
 
-The cell is 32 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at. An exhaustive search over every pairing of n and p devices on a shared gate, run once while this order was chosen, found no order with fewer than four breaks, and one with four exists. We took the five diffusion runs of that order and tried all 1,920 orders that reorder and mirror them, each with no row trunks and with row trunks on every net that has terminals in both rows. None routes with the present router. Module 1 with its inverters in one diffusion run puts H, HN, BN, BB, A and AN over the same columns, six nets for six tracks of which two can only serve strips in the rows, and the mux cycles there have no break to dogleg through. Getting there needs li1 in the channel used for more than branches, or a placer that alternates crossing and non-crossing columns, and both remain open.
+The cell is 28 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at, and it is 0.46 um wider than the kit's fah_1.
+
+- Every TG mux joins its output in one column, so 11 of the 15 gates have a strip crossing the channel on at least one side. A contact can move off its gate, away from the strip, only where a break or the cell edge lies beyond, because elsewhere it meets the next gate's poly. The placer does not choose device orientations, so a column whose n and p nets differ cannot be asked for where a crossing would cost width.
+- A search over device orders with the channel assignment, run once while this order was chosen, found no order with fewer than six breaks that the model can route. In one four-break order, where module 1 and the AN and BN inverters form one run, the model has no assignment for the seven nets A, AN, BB, BN, CB, H and HN, and it has one as soon as any of A, AN, BB, H or HN is left out. The model has no dogleg through a column that holds no terminal of the net.
 
 ## Double height
 
