@@ -20,7 +20,7 @@ from ubmorph.layout.compact import diagonal_steps
 from ubmorph.layout.route import RouteError, Routing, Terminal, Wire
 
 # work limit of one solve, in the solver's deterministic time units, so that a run is repeatable
-WORK_LIMIT = 20.0
+WORK_LIMIT = 100.0
 
 
 class Stored:

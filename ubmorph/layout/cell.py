@@ -196,14 +196,14 @@ class Builder:
         return self.finish()
 
     def gate_heights(self, slot_index):
-        """Candidate heights of a gate's poly contact: the lowest in its window, and one contact pitch
-        above it where the channel takes two."""
+        """Candidate heights of a gate's poly contact: the lowest and highest in its window, and where the
+        channel takes two contacts one above the other, one contact pitch above the lowest and the middle."""
         low, high = self.pad_window(slot_index, None)
         column = self.diffusion_height[slot_index]
         channel = round((self.pdiff_edge - column["p"]) - (self.ndiff_edge + column["n"]), 4)
         pitch = self.pad_pitch()
         if channel >= self.rule("channel.staggered") - 1e-9 and low + pitch <= high + 1e-9:
-            return [low, snap(low + pitch)], None
+            return sorted({low, snap(low + pitch), high, snap((low + high) / 2)}), None
         note = (f"one contact height in slot {slot_index}: channel {channel:.3f} um, "
                 f"under channel.staggered {self.rule('channel.staggered'):.3f} um")
         return sorted({low, high}), note

@@ -139,14 +139,14 @@ The settled values and the single-input arcs are correct, so timing analysis is 
 
 The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Module 1 is one diffusion run in each row, so its four muxes share their data contacts, and H and HN each join their n and p devices in one column. Modules 2 and 3 keep the breaks that their p rows need. The inverters sit in pairs on a shared supply contact (AN and BN, BB and CN, COUT and SUM), and CB stands alone. There are six diffusion breaks in all.
 
-The channel is routed by one constraint model for the whole cell (the channel assignment, ubmorph/layout/assign.py). Each net is one trunk, a trunk per row joined by a third, or a trunk from each of its columns to the next. Each trunk takes a track and a layer. A met1 trunk reaches each branch through a via on the trunk, or drops to a via on the terminal's own strip or poly contact. Each poly contact takes one of two heights 0.48 um apart, and sits on its gate or 0.13 um to either side. Shapes of different nets in one column must keep their spacing. Shapes in neighbouring columns may come closer than their spacing at the contacted pitch, and the model counts the push that the compactor would then give and takes the assignment with the least sum. Every spacing is measured along the diagonal, as both signoff decks measure it.
+The channel is routed by one constraint model for the whole cell (the channel assignment, ubmorph/layout/assign.py). Each net is one trunk, a trunk per row joined by a third, or a trunk from each of its columns to the next. Each trunk takes a track and a layer. A met1 trunk reaches each branch through a via on the trunk, or drops to a via on the terminal's own strip or poly contact. Each poly contact takes one of four heights in its channel (the lowest and highest that the rules allow, the middle, and 0.48 um above the lowest), or of the lowest and highest where the channel is under channel.staggered, and sits on its gate or 0.13 um to either side. Shapes of different nets in one column must keep their spacing. Shapes in neighbouring columns may come closer than their spacing at the contacted pitch, and the model counts the push that the compactor would then give and takes the assignment with the least sum. Every spacing is measured along the diagonal, as both signoff decks measure it.
 
 | figure | ubm_sh__fa_cx_1 | kit fa_1 | kit fah_1 |
 |---|---|---|---|
-| width | 12.88 um (28 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
-| area | 35.03 um2 | 20.02 um2 | 33.78 um2 |
+| width | 12.42 um (27 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
+| area | 33.78 um2 | 20.02 um2 | 33.78 um2 |
 | transistors | 30 | 28 | 32 |
-| met1 lines off the rails | 16 trunks, 52.82 um in all, 12 shapes once merged | 3 | 12 shapes |
+| met1 lines off the rails | 16 trunks, 50.62 um in all, 11 shapes once merged | 3 | 12 shapes |
 | li1 trunks | 5 | | |
 | mcon vias off the rails | 40 | 9 | 16 |
 
@@ -154,23 +154,23 @@ Our figures come from `python -m ubmorph build fa_cx_1` on the commit that last 
 
 ### Where the width goes
 
-Before rounding to sites the cell is 12.56 um.
+Before rounding to sites the cell is 12.12 um.
 
 | part | um |
 |---|---|
 | 15 gate columns at the contacted pitch of 0.42 um, and both cell ends | 6.82 |
 | 6 diffusion breaks, 0.52 um each beyond a shared contact | 3.12 |
-| routing: pushes between shapes of different nets in neighbouring columns | 2.56 |
+| routing: pushes between shapes of different nets in neighbouring columns | 2.12 |
 | three diffusion ends whose contacts lack 0.06 um above and below (licon.5c in place of licon.5a) | 0.06 |
-| rounding to 28 sites | 0.32 |
+| rounding to 27 sites | 0.30 |
 
 The routing term is the channel assignment's own sum, and the compacted width agrees with it to the step. Of the routing term:
 
-- 1.43 um is li1 between a poly contact and a strip that crosses the channel beside it, in 11 gaps at 0.13 um each.
-- 0.13 um is li1 of the two output inverters' contacts against the VGND strip between them, along the diagonal. Their 0.60 um channel keeps one contact height.
-- 1.00 um is met1, a via pad of a gate net beside a via pad of a diffusion net in the next column. Module 1 holds 0.67 um of it.
+- 0.65 um is li1 between a poly contact and a strip that crosses the channel beside it, in 5 gaps at 0.13 um each.
+- 0.40 um is li1 of a poly contact against a supply strip along the diagonal: B and BN at their highest contact heights beside VPWR, and the two output inverters, whose 0.60 um channel keeps one contact height, beside VGND.
+- 1.07 um is met1, a via pad of a gate net beside a via pad of a diffusion net in the next column. Module 1 holds 0.63 um of it.
 
-A second solve of the same model with five times the work limit proved this sum the least for this device order. `python -m ubmorph build fa_cx_1 --explain` prints the critical path.
+The solve stops at its work limit of 100 units without a proof that no smaller sum exists. `python -m ubmorph build fa_cx_1 --explain` prints the critical path.
 
 ### History of the width
 
@@ -184,12 +184,13 @@ A second solve of the same model with five times the work limit proved this sum 
 | contacts off centre beside crossing strips, COUT inverter before SUM | 14.72 um (32 sites) |
 | channel assignment by constraint model, eight breaks as before | 13.34 um (29 sites) |
 | module 1 in one run per row, six breaks | 12.88 um (28 sites) |
+| four poly contact heights per channel, work limit 100 units | 12.42 um (27 sites) |
 
 ### Still open
 
-The cell is 28 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at, and it is 0.46 um wider than the kit's fah_1.
+The cell is 27 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at, and as wide as the kit's fah_1, which has two transistors more.
 
-- Every TG mux joins its output in one column, so 11 of the 15 gates have a strip crossing the channel on at least one side. A contact can move off its gate, away from the strip, only where a break or the cell edge lies beyond, because elsewhere it meets the next gate's poly. The placer does not choose device orientations, so a column whose n and p nets differ cannot be asked for where a crossing would cost width.
+- Every TG mux joins its output in one column, so most gates have a strip crossing the channel on one side. A contact can move off its gate, away from the strip, only where a break or the cell edge lies beyond, because elsewhere it meets the next gate's poly. The placer does not choose device orientations, so a column whose n and p nets differ cannot be asked for where a crossing would cost width.
 - A search over device orders with the channel assignment, run once while this order was chosen, found no order with fewer than six breaks that the model can route. In one four-break order, where module 1 and the AN and BN inverters form one run, the model has no assignment for the seven nets A, AN, BB, BN, CB, H and HN, and it has one as soon as any of A, AN, BB, H or HN is left out. The model has no dogleg through a column that holds no terminal of the net.
 
 ## Double height
