@@ -79,6 +79,27 @@ def test_contacts_move_only_away_from_a_crossing_strip(rules, monkeypatch):
         assert left, f"gate {slot} moved off centre with no strip beside it to leave"
 
 
+# PUSHES AGAINST THE COMPACTOR
+
+def test_pushes_add_up_to_the_compacted_width(rules, monkeypatch):
+    if CACHE is None:
+        monkeypatch.delenv("UBMORPH_CACHE")
+    else:
+        monkeypatch.setenv("UBMORPH_CACHE", CACHE)
+    builder = Builder(load_source(Path(__file__).parent.parent / "cells" / "fa_cx_1.toml", rules), rules)
+    raw, width = builder.build()
+    assigner = builder.assigner
+
+    # the columns at their least distances, with both cell ends (diffusion half spacing, end enclosure and
+    # half a contact), against the compacted width: the difference is the routing's push
+    ends = 2 * (rules.value("difftap.3") / 2 + rules.value("licon.5a") + rules.value("licon.1") / 2)
+    nominal = max(assigner.columns.values()) - min(assigner.columns.values()) + ends
+    pushed = sum(assigner.push.values()) * rules.grid
+    assert pushed > 1.0
+    assert abs(raw - nominal - pushed) <= 0.1
+    assert sum(steps for gap, steps, layer, about in assigner.pushes) == sum(assigner.push.values())
+
+
 # NO SOLUTION
 
 def test_too_many_crossing_nets_has_no_assignment(rules):

@@ -68,6 +68,10 @@ def build(arguments):
                 print("  critical path:")
                 for line in report["critical"]:
                     print("    " + line)
+            if arguments.explain and report["pushes"]:
+                print("  routing pushes, the largest cause per gap:")
+                for line in report["pushes"]:
+                    print("    " + line)
             if arguments.explain and report["single_height"]:
                 print("  poly contacts:")
                 for line in report["single_height"]:

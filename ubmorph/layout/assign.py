@@ -1,13 +1,3 @@
-"""Channel assignment by constraint programming.
-
-Every routing net takes one of its decompositions (one trunk, or trunks per row joined by a third); every
-trunk takes a track and a layer; every terminal of a met1 trunk is reached by a via on the trunk or by met1
-dropped to a via on its own strip or pad; every poly contact takes one of its heights. Two shapes of
-different nets in one column must keep their spacing. Shapes of different nets in neighbouring columns may
-come closer than their spacing at the contacted pitch, and then the compactor pushes the columns apart; the
-model counts that push per gap between columns and takes the assignment with the least sum.
-"""
-
 import hashlib
 import json
 import os
@@ -86,7 +76,6 @@ class Geometry:
     m1_space: float
     li_half: float               # half width in x of a strip or li1 pad
     pad_x_half: float            # half width in x of a met1 via pad on a trunk
-    drop_x_half: float           # half width in x of met1 dropped to a via
     pad_y_half: float            # half height of a met1 via pad on a trunk
     poly_pad_half: float         # half width in x of a poly pad
     poly_pad_y_half: float       # half height of a poly pad
@@ -101,6 +90,17 @@ class Geometry:
 
 
 class Assigner:
+    """The channel of one cell as a constraint model, solved at once for every net.
+
+    Every routing net takes one of its decompositions (one trunk, trunks per row joined by a third, or a
+    trunk from each of its columns to the next), every trunk a track and a layer, every terminal of a met1
+    trunk a via on the trunk or a drop to a via on its own strip or pad, and every poly contact a height
+    and a place on its gate or beside it. Two shapes of different nets in one column keep their spacing.
+    Shapes in neighbouring columns may come closer than their spacing at the contacted pitch, and then
+    the compactor pushes the columns apart; the model counts that push per gap between columns and takes
+    the assignment with the least sum.
+    """
+
     def __init__(self, channel, geometry, columns, heights, decompositions, fixed, lone):
         """channel: a route.Channel for branch and drop shapes; columns: centre x of every slot;
         heights: gate slot -> candidate poly contact heights; decompositions: net -> list of wire lists;
@@ -399,6 +399,12 @@ class Assigner:
                         model.Add(sum(gaps) >= need - distance - moved).OnlyEnforceIf([first.literal, second.literal])
                         self.soft.append((column, other, need - distance, first, second))
 
+        # the poly pushes, for the report
+        for slot in self.shift_vars:
+            for way in (-1, 1):
+                if slot + 2 * way in self.height_vars:
+                    self.soft.append((min(slot, slot + 2 * way), max(slot, slot + 2 * way), None, slot, way))
+
         # a contact off centre comes closer to the next gate's poly on that side
         for slot, options in self.shift_vars.items():
             for way in (-1, 1):
@@ -456,9 +462,29 @@ class Assigner:
         self.push = {column: solution.Value(variable) for column, variable in self.push_vars.items()}
         self.shifts = {slot: next(way for way, variable in options.items() if solution.Value(variable))
                        for slot, options in self.shift_vars.items()}
-        self.active = [(c, o, p, a, b) for c, o, p, a, b in self.soft
-                       if solution.Value(a.literal) and solution.Value(b.literal)]
+        self.pushes = self.largest_pushes(solution)
         return self.result(solution)
+
+    def largest_pushes(self, solution):
+        """Per gap with a push, the pair of shapes that pushes it most: (first column, steps, layer, nets)."""
+        shift = self.steps(self.geo.pad_shift)
+        found = {}
+        for column, other, push, first, second in self.soft:
+            if push is None:
+                if self.shifts[first] != second:
+                    continue
+                item = (shift, "poly", f"contact of gate {first} off centre")
+            else:
+                if not (solution.Value(first.literal) and solution.Value(second.literal)):
+                    continue
+                moved = shift * (self.shifts.get(column, 0) - self.shifts.get(other, 0))
+                item = (push + moved, first.layer, f"{first.net} against {second.net}")
+            if item[0] <= 0:
+                continue
+            for gap in range(column, other):
+                if self.push.get(gap) and (gap not in found or item[0] > found[gap][0]):
+                    found[gap] = item
+        return [(gap, self.push[gap], found[gap][1], found[gap][2]) for gap in sorted(found)]
 
     def all_variables(self):
         return [self.model.GetIntVarFromProtoIndex(index) for index in range(len(self.model.Proto().variables))]

@@ -257,7 +257,7 @@ class Builder:
             decompositions[net] = choices
         geometry = Geometry(
             li_space=rule("li.3"), m1_space=rule("m1.2"), li_half=rule("li.1") / 2,
-            pad_x_half=rule("ct.1") / 2 + rule("m1.5"), drop_x_half=rule("ct.1") / 2 + rule("m1.4"),
+            pad_x_half=rule("ct.1") / 2 + rule("m1.5"),
             pad_y_half=rule("ct.1") / 2 + rule("m1.4"),
             poly_pad_half=rule("licon.1") / 2 + rule("licon.8"),
             poly_pad_y_half=rule("licon.1") / 2 + rule("licon.8a"), poly_space=rule("poly.2"),
@@ -886,6 +886,8 @@ def build_layout(cell, rules, template="sh"):
         labels.append(("li1", port, snap((best.x0 + best.x1) / 2), snap((best.y0 + best.y1) / 2)))
     supply_pins(tpl, width, pins, labels)
     met1 = sum(shape.x1 - shape.x0 for shape in shapes if shape.layer == "met1" and shape.name.startswith("m1_"))
+    assigner = getattr(builder, "assigner", None)
+    pushes = assigner.pushes if assigner is not None else []
     report = {
         "raw_width": raw,
         "width": width,
@@ -899,6 +901,8 @@ def build_layout(cell, rules, template="sh"):
         "doglegs": builder.routing.doglegs,
         "critical": builder.graph.explain(),
         "single_height": builder.single_height,
+        "pushes": [f"slots {gap}-{gap + 1}: {steps * rules.grid:.3f} um, {layer} {about}"
+                   for gap, steps, layer, about in pushes],
     }
     return Layout(builder.name, tpl, width, tpl["height"], shapes, fixed, pins, labels, report)
 
@@ -957,7 +961,7 @@ def build_spacer(cell, rules, template):
     report = {"raw_width": width, "width": width, "height": tpl["height"],
               "area": round(width * tpl["height"], 4), "transistors": 0, "met1_trunks": 0,
               "li1_trunks": 0, "met1_um": 0.0, "vias": 0, "doglegs": [], "critical": [],
-              "single_height": []}
+              "single_height": [], "pushes": []}
     return Layout(name, tpl, width, tpl["height"], [], fixed, pins, labels, report)
 
 
