@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from ubmorph.layout.compact import LEFT, RIGHT, CompactionError, Graph, Shape, diagonal_steps, round_up
 from ubmorph.layout.place import place
 from ubmorph.layout.assign import Assigner, Geometry
-from ubmorph.layout.route import Channel, RouteError, Routing, Terminal, Wire
+from ubmorph.layout.route import Channel, Routing, Terminal, Wire
 from ubmorph.source import SUPPLIES
 
 LIBRARY = {"sh": "ubm_sh", "dh": "ubm_dh"}
@@ -34,11 +34,7 @@ def snap(value, grid=0.005):
 class Builder:
     """Turns one cell source into compacted geometry for one template."""
 
-    def __init__(self, cell, rules, template="sh", split=None, shifted=None, router="assign", solved=None):
-        self.router = router
-        self.solved = solved              # a channel assignment already made for this cell
-        self.split = dict(split or {})
-        self.shifted = shifted           # gates to shift off centre; None takes those beside a break or edge
+    def __init__(self, cell, rules, template="sh"):
         self.cell = cell
         self.rules = rules
         self.key = template
@@ -156,41 +152,25 @@ class Builder:
         by_net = {}
         for terminal in terminals:
             by_net.setdefault(terminal.net, []).append(terminal)
-        wires = []
         fixed = []
-        self.lone_windows = {}
         for net, group in sorted(by_net.items()):
             if net in SUPPLIES:
                 fixed.extend(group)
             elif len(group) == 1:
                 terminal = group[0]
                 if terminal.side == "g":
-                    self.lone_windows[terminal.slot] = (terminal.low, terminal.high)
                     y = snap((terminal.low + terminal.high) / 2)
                     half = self.rule("li.1") / 2
                     terminal = Terminal(net, terminal.slot, "g", y - half, y + half, terminal.gate_rows)
                 fixed.append(terminal)
-            else:
-                wires.extend(row_split(net, group, self.split.get(net, "")))
 
         channel = Channel(self.template["tracks"], self.rule("li.3"),
                           2 * (self.rule("ct.1") / 2 + self.rule("m1.4")) + self.rule("m1.2"),
                           self.rule("li.1") / 2, self.li_low, self.li_high, 0.35,
                           self.rule("licon.1") / 2 + self.rule("li.5"),
                           metal_geometry(self.rules))
-        self.pad_heights = None
-        if self.router == "assign" and self.solved is not None:
-            routing, self.pad_heights, self.height_notes, self.assigner = self.solved
-            self.channel = self.assigner.channel
-        elif self.router == "assign":
-            routing = self.assign(channel, slots, by_net, fixed)
-            self.solved = (routing, self.pad_heights, self.height_notes, self.assigner)
-        else:
-            free = [number for number, slot in enumerate(slots) if slot.kind == "gap"]
-            routing = channel.route(wires, fixed, free)
+        routing = self.assign(channel, slots, by_net, fixed)
         self.routing = routing
-        if self.router != "assign":
-            self.channel = channel
         self.contacts = contacts
         self.draw(slots, routing)
         return self.finish()
@@ -300,39 +280,6 @@ class Builder:
                          for wire in wires for terminal in wire.terminals if wire.dropped(terminal)]
         return routing
 
-    def offsets(self, slots, reach, gate_pads):
-        """A gate whose contact li1 meets the strip of one neighbouring column in y, and not the other,
-        may take its contact off the gate centre, away from that strip. By default only those with no
-        gate following on the far side (a break or the cell edge) do, because the shifted poly pad
-        costs as much there as it saves; build_layout tries the rest one by one."""
-        space = self.rule("li.3")
-        pad_half = self.rule("licon.1") / 2 + self.rule("li.5")
-        shifts = {}
-        strips = {(number, row): reach.get((number, row, ()), (low, high))
-                  for (number, row), (net, pieces, low, high) in self.contacts.items()}
-        for number, slot in enumerate(slots):
-            key = (number, "g", ("n", "p"))
-            if slot.kind != "gate" or key not in gate_pads:
-                continue
-            column = self.length_steps(slot.rows["n"]) // 2 + self.step("licon.11a") + self.step("licon.1") // 2
-            need = self.step("li.3") + self.step("li.1") - column
-            low = min([reach[key][0]] + [y - pad_half for y in gate_pads[key]])
-            high = max([reach[key][1]] + [y + pad_half for y in gate_pads[key]])
-            touching = {}
-            for side in (-1, 1):
-                touching[side] = any(
-                    strip[0] < high + space - 1e-9 and low < strip[1] + space - 1e-9
-                    for row in ("n", "p")
-                    if (strip := strips.get((number + side, row))) is not None)
-            for side in (-1, 1):
-                beyond = number - 2 * side
-                free = not (0 <= beyond < len(slots) and slots[beyond].kind == "gate")
-                if touching[side] and not touching[-side]:
-                    self.shift_candidates.add(number)
-                    if (free if self.shifted is None else number in self.shifted):
-                        shifts[number] = -side * need
-        return shifts
-
     def pad_pitch(self):
         """Least centre distance in y of poly contacts on neighbouring gates at the contacted pitch."""
         rule = self.rule
@@ -344,63 +291,27 @@ class Builder:
         return round(licon + 2 * rule("licon.8a") + rise * self.rules.grid, 4)
 
     def stagger(self, routing, reach, gate_pads):
-        """Poly contacts of shared gates take one of two heights, alternating along each run of gates
-        one contact apart, and li1 joins each contact to its tracks."""
+        """Each shared gate's poly contact at the height the channel assignment chose, with its li1 from
+        there to every track it meets."""
         tracks = routing.tracks
-        half = self.rule("li.1") / 2
         pad_half = self.rule("licon.1") / 2 + self.rule("li.5")
-        pitch = self.pad_pitch()
-        heights = {}
-        windows = dict(self.lone_windows)
+        slots = set()
         for terminal in routing.fixed:
             if terminal.side == "g" and terminal.gate_rows == ("n", "p"):
-                heights.setdefault(terminal.slot, [])
-        pinned = {}
+                slots.add(terminal.slot)
         for wire in routing.wires:
             for terminal in wire.terminals:
                 if terminal.side == "g" and terminal.gate_rows == ("n", "p"):
-                    heights.setdefault(terminal.slot, []).append(tracks[wire.track])
-                    windows[terminal.slot] = (terminal.low, terminal.high)
-                    if wire.dropped(terminal):
-                        pinned[terminal.slot] = self.channel.pad_y(terminal, tracks[wire.track])
-        previous = None
-        self.single_height = []
-        if self.pad_heights is not None:
-            for slot in sorted(heights):
-                if slot in self.height_notes:
-                    self.single_height.append(self.height_notes[slot])
-                # the branches already reach from the chosen height to each track, or hold only the
-                # pad where the trunk drops to a via on it
-                choice = self.pad_heights[slot]
-                key = (slot, "g", ("n", "p"))
-                gate_pads[key] = [choice]
-                low, high = reach.get(key, (choice - pad_half, choice + pad_half))
-                reach[key] = (min(low, choice - pad_half), max(high, choice + pad_half))
-            return
-        for slot in sorted(heights):
-            low, high = windows[slot]
-            column = self.diffusion_height[slot]
-            channel = round((self.pdiff_edge - column["p"]) - (self.ndiff_edge + column["n"]), 4)
-            fits = channel >= self.rule("channel.staggered") - 1e-9 and low + pitch <= high + 1e-9
-            candidates = [low] + ([round(low + pitch, 4)] if fits else [])
-            if not fits:
-                self.single_height.append(f"one contact height in slot {slot}: channel {channel:.3f} um, "
-                                          f"under channel.staggered {self.rule('channel.staggered'):.3f} um")
-            if slot in pinned:
-                candidates = [pinned[slot]]
-            ys = heights[slot]
-            target = sum(ys) / len(ys) if ys else low
-            choice = min(candidates, key=lambda height: (abs(height - target), height))
-            if previous is not None and slot - previous[0] == 2 and abs(choice - previous[1]) < pitch - 1e-9:
-                others = [height for height in candidates if abs(height - previous[1]) >= pitch - 1e-9]
-                if others:
-                    choice = others[0]
-            choice = snap(choice)
-            previous = (slot, choice)
+                    slots.add(terminal.slot)
+        self.single_height = [self.height_notes[slot] for slot in sorted(slots) if slot in self.height_notes]
+        for slot in sorted(slots):
+            # the branches already reach from the chosen height to each track, or hold only the pad where
+            # the trunk drops to a via on it
+            choice = self.pad_heights[slot]
             key = (slot, "g", ("n", "p"))
             gate_pads[key] = [choice]
-            reach[key] = (min([choice - pad_half] + [y - half for y in ys]),
-                          max([choice + pad_half] + [y + half for y in ys]))
+            low, high = reach.get(key, (choice - pad_half, choice + pad_half))
+            reach[key] = (min(low, choice - pad_half), max(high, choice + pad_half))
 
     def draw(self, slots, routing):
         graph = self.graph
@@ -428,13 +339,9 @@ class Builder:
                 gate_pads[key] = [snap((terminal.low + terminal.high) / 2)]
         self.stagger(routing, reach, gate_pads)
 
-        self.shift_candidates = set()
-        if self.pad_heights is not None:
-            need = self.step("li.3") + self.step("li.1") - (self.step("poly.1a") // 2 + self.step("licon.11a")
-                                                             + self.step("licon.1") // 2)
-            self.pad_shift = {slot: way * need for slot, way in self.assigner.shifts.items() if way}
-        else:
-            self.pad_shift = self.offsets(slots, reach, gate_pads)
+        need = self.step("li.3") + self.step("li.1") - (self.step("poly.1a") // 2 + self.step("licon.11a")
+                                                         + self.step("licon.1") // 2)
+        self.pad_shift = {slot: way * need for slot, way in self.assigner.shifts.items() if way}
         self.anchor = {}
         self.licons = {}
         self.li1 = {}
@@ -798,15 +705,6 @@ def metal_geometry(rules):
             "pad_half": rule("ct.1") / 2 + rule("m1.4"), "end": rule("ct.1") / 2 + rule("m1.5")}
 
 
-def splittable(builder):
-    nets = {}
-    for wire in builder.routing.wires:
-        for terminal in wire.terminals:
-            nets.setdefault(wire.net, []).append(terminal.side)
-    return sorted(net for net, sides in nets.items()
-                  if "n" in sides and "p" in sides and (sides.count("n") > 1 or sides.count("p") > 1))
-
-
 def row_split(net, group, rows):
     """A net with terminals in both rows may run a trunk over the n row, the p row or both, with vias on
     the strips. One joint wire then takes a terminal of each split row, the rest and the gates."""
@@ -833,31 +731,6 @@ def build_layout(cell, rules, template="sh"):
         return build_spacer(cell, rules, template)
     builder = Builder(cell, rules, template)
     raw, width = builder.build()
-
-    def narrower(split, shifted):
-        trial = Builder(cell, rules, template, split, shifted, builder.router, builder.solved)
-        try:
-            trial_raw, trial_width = trial.build()
-        except (RouteError, CompactionError):
-            return None
-        return (trial, trial_raw, trial_width) if trial_raw < raw - 1e-9 else None
-
-    # row trunks net by net, then contacts off the gate centre beside crossing strips, each kept where
-    # the compacted cell comes out narrower
-    for sweep in range(2 if builder.router != "assign" else 0):
-        improved = False
-        for net in splittable(builder):
-            rows = "" if builder.split.get(net) else "np"
-            found = narrower({**builder.split, net: rows}, None)
-            if found:
-                builder, raw, width = found
-                improved = True
-        if not improved:
-            break
-    for number in sorted(builder.shift_candidates - set(builder.pad_shift)):
-        found = narrower(builder.split, set(builder.pad_shift) | {number})
-        if found:
-            builder, raw, width = found
 
     tpl = builder.template
     shapes = [shape for shape in builder.graph.shapes.values() if shape.x1 > shape.x0 or shape.layer != "psdm"]
