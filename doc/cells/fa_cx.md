@@ -191,7 +191,7 @@ The solve stops at its work limit of 100 units without a proof that no smaller s
 The cell is 27 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at, and as wide as the kit's fah_1, which has two transistors more.
 
 - Every TG mux joins its output in one column, so most gates have a strip crossing the channel on one side. A contact can move off its gate, away from the strip, only where a break or the cell edge lies beyond, because elsewhere it meets the next gate's poly. The placer does not choose device orientations, so a column whose n and p nets differ cannot be asked for where a crossing would cost width.
-- A search over device orders with the channel assignment, run once while this order was chosen, found no order with fewer than six breaks that the model can route. In one four-break order, where module 1 and the AN and BN inverters form one run, the model has no assignment for the seven nets A, AN, BB, BN, CB, H and HN, and it has one as soon as any of A, AN, BB, H or HN is left out. The model has no dogleg through a column that holds no terminal of the net.
+- A search over 467 device orders with 4 to 8 breaks, run once with the channel assignment while this order was chosen (two contact heights per channel, work limits of 8 and 20 units), routed none with fewer than six breaks, and every one of the 30 six-break orders that routed keeps module 1 as one run and modules 2 and 3 as one block, as this order does. In one four-break order, where module 1 and the AN and BN inverters form one run, the model has no assignment for the seven nets A, AN, BB, BN, CB, H and HN, and it has one as soon as any of A, AN, BB, H or HN is left out. The model has no dogleg through a column that holds no terminal of the net.
 
 ## Double height
 
