@@ -493,7 +493,6 @@ class Assigner:
         wires = []
         heights = {slot: self.heights[slot][[solver.Value(v) for v in literals].index(1)]
                    for slot, literals in self.height_vars.items()}
-        self.chosen_heights = heights
         for net, options in sorted(self.options.items()):
             for literal, choice in options:
                 if solver.Value(literal):
