@@ -170,7 +170,7 @@ The routing term is the channel assignment's own sum, and the compacted width ag
 - 0.40 um is li1 of a poly contact against a supply strip along the diagonal: B and BN at their highest contact heights beside VPWR, and the two output inverters, whose 0.60 um channel keeps one contact height, beside VGND.
 - 1.07 um is met1, a via pad of a gate net beside a via pad of a diffusion net in the next column. Module 1 holds 0.63 um of it.
 
-The solve stops at its work limit of 100 units without a proof that no smaller sum exists. `python -m ubmorph build fa_cx_1 --explain` prints the critical path.
+The build's solve stops at its work limit of 100 units without a proof, and a solve of the same model at 300 units proved this sum the least for this device order. `python -m ubmorph build fa_cx_1 --explain` prints the critical path.
 
 ### History of the width
 
@@ -191,6 +191,7 @@ The solve stops at its work limit of 100 units without a proof that no smaller s
 The cell is 27 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at, and as wide as the kit's fah_1, which has two transistors more.
 
 - Every TG mux joins its output in one column, so most gates have a strip crossing the channel on one side. A contact can move off its gate, away from the strip, only where a break or the cell edge lies beyond, because elsewhere it meets the next gate's poly. The placer does not choose device orientations, so a column whose n and p nets differ cannot be asked for where a crossing would cost width.
+- The solve is far from settled at 100 units. One other six-break order, with module 3 before module 2 and the CB and CN inverters after them, compacted to 11.965 um at 300 units (5 nm over 26 sites) and to 12.615 um at 100 units. A small change to the model (contact stacks 0.06 um from the diffusion edges, to save licon.5c at the run ends) made both orders come out wider at the same limits, so we kept neither. The present order gives 12.12 um at 100 units, which a solve at 300 units proved the least for it.
 - A search over 467 device orders with 4 to 8 breaks, run once with the channel assignment while this order was chosen (two contact heights per channel, work limits of 8 and 20 units), routed none with fewer than six breaks, and every one of the 30 six-break orders that routed keeps module 1 as one run and modules 2 and 3 as one block, as this order does. In one four-break order, where module 1 and the AN and BN inverters form one run, the model has no assignment for the seven nets A, AN, BB, BN, CB, H and HN, and it has one as soon as any of A, AN, BB, H or HN is left out. The model has no dogleg through a column that holds no terminal of the net.
 
 ## Double height
