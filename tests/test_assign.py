@@ -11,7 +11,7 @@ from ubmorph.rules import load_rules
 from ubmorph.source import load_source
 
 CASES = Path(__file__).parent / "cases"
-CACHE = os.environ.get("UBMORPH_CACHE")     # the build's own store, which fa_cx_1 is already solved into
+CACHE = os.environ.get("UBMORPH_CACHE")
 
 
 @pytest.fixture(scope="module")
@@ -60,14 +60,19 @@ def test_strip_ends_in_a_via_over_its_row(rules):
     assert strip.y1 - strip.y0 < 0.5
 
 
-# CONTACT SHIFTS
-
-def test_contacts_move_only_away_from_a_crossing_strip(rules, monkeypatch):
+def full_adder(rules, monkeypatch):
+    """fa_cx_1, read from the build's own store, which its first build has already solved into."""
     if CACHE is None:
         monkeypatch.delenv("UBMORPH_CACHE")
     else:
         monkeypatch.setenv("UBMORPH_CACHE", CACHE)
-    builder = Builder(load_source(Path(__file__).parent.parent / "cells" / "fa_cx_1.toml", rules), rules)
+    return Builder(load_source(Path(__file__).parent.parent / "cells" / "fa_cx_1.toml", rules), rules)
+
+
+# CONTACT SHIFTS
+
+def test_contacts_move_only_away_from_a_crossing_strip(rules, monkeypatch):
+    builder = full_adder(rules, monkeypatch)
     builder.build()
     shifts = {slot: way for slot, way in builder.assigner.shifts.items() if way}
     assert shifts
@@ -82,11 +87,7 @@ def test_contacts_move_only_away_from_a_crossing_strip(rules, monkeypatch):
 # PUSHES AGAINST THE COMPACTOR
 
 def test_pushes_add_up_to_the_compacted_width(rules, monkeypatch):
-    if CACHE is None:
-        monkeypatch.delenv("UBMORPH_CACHE")
-    else:
-        monkeypatch.setenv("UBMORPH_CACHE", CACHE)
-    builder = Builder(load_source(Path(__file__).parent.parent / "cells" / "fa_cx_1.toml", rules), rules)
+    builder = full_adder(rules, monkeypatch)
     raw, width = builder.build()
     assigner = builder.assigner
 

@@ -191,6 +191,7 @@ class Builder:
     def assign(self, channel, slots, by_net, fixed):
         """Tracks, layers, drops and poly contact heights for every net at once (assign.Assigner)."""
         rule = self.rule
+        gate_half = min(device["min_l"] for device in self.rules.devices.values()) / 2
         columns = {}
         x = 0.0
         previous = None
@@ -198,7 +199,7 @@ class Builder:
             if previous is not None:
                 kinds = {previous.kind, slot.kind}
                 if kinds == {"gate", "contact"}:
-                    x += rule("licon.1") / 2 + rule("licon.11a") + 0.075
+                    x += rule("licon.1") / 2 + rule("licon.11a") + gate_half
                 else:
                     x += rule("licon.1") / 2 + rule("licon.5a") + rule("difftap.3") / 2
             columns[number] = round(x, 4)
@@ -219,13 +220,9 @@ class Builder:
             if net in SUPPLIES or len(group) == 1:
                 continue
             choices = [[Wire(net, net, list(group))]]
-            seen = set()
-            for rows in ("np",):
-                wires = row_split(net, group, rows)
-                key = tuple(tuple(sorted((t.slot, t.side) for t in w.terminals)) for w in wires)
-                if len(wires) > 1 and key not in seen:
-                    seen.add(key)
-                    choices.append(wires)
+            split = row_split(net, group, "np")
+            if len(split) > 1:
+                choices.append(split)
             reached = sorted({terminal.slot for terminal in group})
             if len(reached) > 2:
                 # a trunk from each terminal column to the next, so that the net may change track there
@@ -242,8 +239,8 @@ class Builder:
             poly_pad_half=rule("licon.1") / 2 + rule("licon.8"),
             poly_pad_y_half=rule("licon.1") / 2 + rule("licon.8a"), poly_space=rule("poly.2"),
             via_half=rule("ct.1") / 2, via_space=rule("ct.2"),
-            pad_shift=rule("li.3") + rule("li.1") - (0.075 + rule("licon.11a") + rule("licon.1") / 2),
-            poly_half=0.075,
+            pad_shift=rule("li.3") + rule("li.1") - (gate_half + rule("licon.11a") + rule("licon.1") / 2),
+            poly_half=gate_half,
             rail_low=self.template["rail_met1"] / 2, rail_high=self.template["height"] - self.template["rail_met1"] / 2,
             grid=self.rules.grid)
         # trunks may also run at the poly contact heights, where they pass gates whose contacts sit at the
