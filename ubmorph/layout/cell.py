@@ -271,7 +271,6 @@ class Builder:
             fixed_all.append(Terminal(terminal.net, terminal.slot, "g", height - half, height + half,
                                       terminal.gate_rows))
         routing = Routing(list(channel.tracks), wires, fixed_all, [])
-        routing.jogs = {}
         routing.vias = channel.vias(wires)
         routing.drops = [(wire.name, terminal, *channel.drop(terminal, channel.tracks[wire.track]))
                          for wire in wires for terminal in wire.terminals if wire.dropped(terminal)]
@@ -336,8 +335,7 @@ class Builder:
                 gate_pads[key] = [snap((terminal.low + terminal.high) / 2)]
         self.stagger(routing, reach, gate_pads)
 
-        need = self.step("li.3") + self.step("li.1") - (self.step("poly.1a") // 2 + self.step("licon.11a")
-                                                         + self.step("licon.1") // 2)
+        need = self.rules.to_steps(self.assigner.geo.pad_shift, "contact shift off the gate centre")
         self.pad_shift = {slot: way * need for slot, way in self.assigner.shifts.items() if way}
         self.anchor = {}
         self.licons = {}
@@ -461,7 +459,7 @@ class Builder:
                     placed_vias[key] = pad
                 else:
                     pad = self.shape(f"m1drop_{wire.name}", "met1", wire.net, dropped[0], dropped[1], end.span)
-                    side = "m1.5" if terminal.side in ("n", "p") else "m1.4"
+                    side = "m1.5" if self.channel.wide_drop(terminal) else "m1.4"
                     graph.tie(pad.left, via.left, self.step(side), side, "met1 down to its via")
                     graph.tie(via.right, pad.right, self.step(side), side, "met1 down to its via")
                 pads.append(pad)
@@ -756,8 +754,6 @@ def build_layout(cell, rules, template="sh"):
         labels.append(("li1", port, snap((best.x0 + best.x1) / 2), snap((best.y0 + best.y1) / 2)))
     supply_pins(tpl, width, pins, labels)
     met1 = sum(shape.x1 - shape.x0 for shape in shapes if shape.layer == "met1" and shape.name.startswith("m1_"))
-    assigner = getattr(builder, "assigner", None)
-    pushes = assigner.pushes if assigner is not None else []
     report = {
         "raw_width": raw,
         "width": width,
@@ -772,7 +768,7 @@ def build_layout(cell, rules, template="sh"):
         "critical": builder.graph.explain(),
         "single_height": builder.single_height,
         "pushes": [f"slots {gap}-{gap + 1}: {steps * rules.grid:.3f} um, {layer} {about}"
-                   for gap, steps, layer, about in pushes],
+                   for gap, steps, layer, about in builder.assigner.pushes],
     }
     return Layout(builder.name, tpl, width, tpl["height"], shapes, fixed, pins, labels, report)
 

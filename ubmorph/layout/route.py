@@ -84,13 +84,18 @@ class Channel:
     def drop(self, terminal, y):
         """The met1 that joins a dropped terminal's via to the trunk at height y, as (low, high)."""
         access = self.access_y(terminal, y)
-        end = self.metal["pad_half"] if terminal.side in ("n", "p") else self.metal["end"]
+        end = self.metal["pad_half"] if self.wide_drop(terminal) else self.metal["end"]
         return min(access - end, y - self.metal["half"]), max(access + end, y + self.metal["half"])
 
+    @staticmethod
+    def wide_drop(terminal):
+        """On a strip the via sits one track from the rail, so its drop takes the wider m1.5 enclosure in x
+        and the narrow one in y; on a poly contact pad the other way round."""
+        return terminal.side in ("n", "p")
+
     def drop_half(self, terminal):
-        """Half width in x of a drop. On a strip the via sits one track from the rail, so its met1 takes
-        the wider m1.5 enclosure in x and the narrow one in y; on a poly contact pad the other way round."""
-        return self.metal["end"] if terminal.side in ("n", "p") else self.metal["pad_half"]
+        """Half width in x of a drop."""
+        return self.metal["end"] if self.wide_drop(terminal) else self.metal["pad_half"]
 
     def branch(self, terminal, y, dropped=False):
         """The li1 a terminal needs to reach track height y, as (low, high)."""
