@@ -70,17 +70,9 @@ def test_via_pads_on_neighbouring_tracks(rules, gap, arcs):
 def test_gate_crossing_output_gate_at_least_pitch(rules):
     layout, gates, contacts = two_gates(rules, "good_crossing.toml")
 
-    # The output either crosses the channel on li1, and both contacts then leave their gate centres
-    # away from it, or joins its rows on met1 with both strips kept in their rows. Both cost the same.
-    strips = [shape for shape in shapes_of(layout, "li1") if shape.net == "Y"]
-    crossing = any(shape.y1 - shape.y0 > 1.5 for shape in strips) or len(strips) > 2
+    # both contacts leave the gate centre, away from the output strip between them
     centres = [round((shape.x0 + shape.x1) / 2 - (gate.x0 + gate.x1) / 2, 4) for shape, gate in zip(contacts, gates)]
-    if crossing:
-        assert centres == [-0.13, 0.13]
-    else:
-        assert all(shape.y1 - shape.y0 < 0.5 for shape in strips)
-        assert any(shape.net == "Y" and shape.y1 - shape.y0 > 1.5 for shape in shapes_of(layout, "met1"))
-        assert centres == [0.0, 0.0]
+    assert centres == [-0.13, 0.13]
 
 
 # CHANNEL MINIMA
