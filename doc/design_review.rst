@@ -153,8 +153,8 @@ The design review of the architecture lists its findings on the router change (m
      - A drain column whose li1 crosses the channel sits 0.21 um from the centred contacts of both neighbouring gates, 0.04 um apart against li.3 of 0.17 um, so those gates fall back to a 0.68 um pitch.
      - medium
      - Pads off the gate centre, away from a crossing column, and a placer that alternates crossing and non-crossing columns.
-     - tests/test_dense.py and tests/test_assign.py (gate, crossing output, gate at 0.42 um, with the two contacts 0.13 um off their gate centres, away from the strip), and drc of fa_cx_1.
-     - Partly built. The channel assignment gives every poly contact a place on its gate or 0.13 um to either side and counts what each costs, li1 against the strip on one side and poly against the next gate on the other, and the contact moves where that makes the cell narrower. The placer does not choose device orientations or alternate crossing and non-crossing columns, and crossing strips still cost fa_cx_1 0.65 um.
+     - tests/test_dense.py (gate, crossing output, gate at 0.42 um, with the two contacts 0.13 um off their gate centres, away from the strip), tests/test_assign.py (in fa_cx_1 a contact moves only away from a strip beside it), and drc of fa_cx_1.
+     - Partly built. The channel assignment gives every poly contact a place on its gate or 0.13 um to either side and counts what each costs, li1 against the strip on one side and poly against the next gate on the other, and the contact moves where that makes the cell narrower. The placer does not choose device orientations or alternate crossing and non-crossing columns, and li1 beside strips that reach into the channel still costs fa_cx_1 0.78 um.
    * - RR-5
      - The channel height is not budgeted. Staggered contacts need 1.075 um between n and p diffusion and a split-gate column 1.135 um, so a 1.0 um pull-up beside a 0.42 um nfet in ubm_dh leaves room for neither.
      - medium

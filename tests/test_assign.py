@@ -69,6 +69,36 @@ def full_adder(rules, monkeypatch):
     return Builder(load_source(Path(__file__).parent.parent / "cells" / "fa_cx_1.toml", rules), rules)
 
 
+# VIA PADS
+
+def test_via_on_a_trunk_takes_a_wide_or_a_tall_pad(rules):
+    builder = built(rules, "good_cycle.toml")
+    terminal = next(terminal for wire in builder.routing.wires for terminal in wire.terminals
+                    if terminal.side == "p")
+    pads = {}
+    for track, layer, dropped, height, li, metal, via in builder.assigner.terminal_states(terminal):
+        if layer == "met1" and not dropped:
+            y = builder.channel.tracks[track]
+            pads.setdefault(round(y, 4), set()).add((metal[0], round(metal[1] - y, 4), round(metal[2] - y, 4),
+                                                     round(metal[3], 4)))
+    # m1.5 in x (0.29 by 0.23 um) or in y (0.23 by 0.29 um)
+    assert pads[1.855] == {("pad", -0.115, 0.115, 0.145), ("tall", -0.145, 0.145, 0.115)}
+    # the track over the p row: a tall pad would come within m1.2 of the VPWR rail (2.48 - 0.14 = 2.34 um)
+    assert pads[2.225] == {("pad", -0.115, 0.115, 0.145)}
+
+
+def test_tall_pads_are_drawn_as_chosen(rules, monkeypatch):
+    builder = full_adder(rules, monkeypatch)
+    builder.build()
+    tall = {(wire.name, slot) for wire in builder.routing.wires for slot, side in wire.tall}
+    assert tall
+    for shape in builder.graph.shapes.values():
+        if shape.name.startswith("m1pad_"):
+            name = shape.name[len("m1pad_"):].split("#")[0]
+            size = (round(shape.x1 - shape.x0, 4), round(shape.y1 - shape.y0, 4))
+            assert size == ((0.23, 0.29) if (name, shape.span[0]) in tall else (0.29, 0.23)), shape.name
+
+
 # CONTACT SHIFTS
 
 def test_contacts_move_only_away_from_a_crossing_strip(rules, monkeypatch):

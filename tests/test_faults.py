@@ -117,14 +117,14 @@ def check_contact_to_gate(clean, patched):
 def check_dropped_via(clean, patched):
     assert len(signal_mcons(patched)) == len(signal_mcons(clean)) - 1
 
-    # the missing via is one that met1 reaches by a drop in the clean cell, taller than the 0.23 um pad
-    # of a via on a trunk
+    # the missing via is one that met1 reaches by a drop in the clean cell, taller than either pad of a via
+    # on a trunk (0.23 um wide pad, 0.29 um tall pad)
     before = boxes(clean)[MCON]
     after = boxes(patched)[MCON]
     missing = [via for via in before if not any(inside(via, other) and inside(other, via) for other in after)]
     assert len(missing) == 1
     drops = [metal for metal in boxes(clean)[MET1]
-             if inside(missing[0], metal) and metal[3] - metal[1] > 0.23 + EPSILON]
+             if inside(missing[0], metal) and metal[3] - metal[1] > 0.29 + EPSILON]
     assert drops
 
 

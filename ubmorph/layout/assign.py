@@ -11,6 +11,11 @@ from ubmorph.layout.route import RouteError, Routing, Terminal, Wire
 
 # work limit of one solve, in the solver's deterministic time units, so that a run is repeatable
 WORK_LIMIT = 100.0
+# weights in the objective: a grid step of push outweighs all the tie-breakers of a cell together, so the
+# width comes first; then a met1 trunk, which takes a track from the block's router and adds vias, costs
+# more than a drop or a contact moved off its gate
+PUSH_WEIGHT = 100
+MET1_WEIGHT = 3
 
 
 class Stored:
@@ -77,6 +82,8 @@ class Geometry:
     li_half: float               # half width in x of a strip or li1 pad
     pad_x_half: float            # half width in x of a met1 via pad on a trunk
     pad_y_half: float            # half height of a met1 via pad on a trunk
+    tall_x_half: float           # the same of a tall pad, which takes m1.5 in y and m1.4 in x
+    tall_y_half: float
     poly_pad_half: float         # half width in x of a poly pad
     poly_pad_y_half: float       # half height of a poly pad
     poly_space: float
@@ -145,16 +152,21 @@ class Assigner:
                         via = channel.access_y(window, y) if dropped else y
                     if dropped:
                         metal = ("drop", *channel.drop(window, y), channel.drop_half(terminal))
-                    elif layer == "met1":
-                        metal = ("pad", y - geo.pad_y_half, y + geo.pad_y_half, geo.pad_x_half)
-                    if metal and (metal[1] < geo.rail_low + geo.m1_space - 1e-9
-                                  or metal[2] > geo.rail_high - geo.m1_space + 1e-9):
-                        continue
                     if li[0] < channel.limit_low - 1e-9 and terminal.side != "n":
                         continue
                     if li[1] > channel.limit_high + 1e-9 and terminal.side != "p":
                         continue
-                    states.append((track, layer, dropped, height, li, metal, via))
+                    if layer == "met1" and not dropped:
+                        # a via on the trunk takes m1.5 in x (a wide pad) or in y (a tall one)
+                        metals = [("pad", y - geo.pad_y_half, y + geo.pad_y_half, geo.pad_x_half),
+                                  ("tall", y - geo.tall_y_half, y + geo.tall_y_half, geo.tall_x_half)]
+                    else:
+                        metals = [metal]
+                    for metal in metals:
+                        if metal and (metal[1] < geo.rail_low + geo.m1_space - 1e-9
+                                      or metal[2] > geo.rail_high - geo.m1_space + 1e-9):
+                            continue
+                        states.append((track, layer, dropped, height, li, metal, via))
         return states
 
     # MODEL
@@ -203,7 +215,7 @@ class Assigner:
         objective.extend(self.neighbours())
         # tie-breakers: fewer met1 trunks and drops
         for wire, option, states in self.wire_vars:
-            objective.append(wire._met1)
+            objective.append(MET1_WEIGHT * wire._met1)
             for terminal, choices in states:
                 for (track, layer, dropped, height, li, metal, via), literal in choices:
                     if dropped:
@@ -355,7 +367,7 @@ class Assigner:
         terms = []
         for column in slots[:-1]:
             pushes[column] = model.NewIntVar(0, 1000, f"push{column}")
-            terms.append(pushes[column])
+            terms.append(PUSH_WEIGHT * pushes[column])
         self.push_vars = pushes
         self.soft = []
         # a gate's contact, its li1 and any via on it may sit off the gate centre, either way
@@ -446,7 +458,7 @@ class Assigner:
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = 1
         solver.parameters.max_deterministic_time = WORK_LIMIT
-        solver.parameters.linearization_level = 0
+        solver.parameters.linearization_level = 1
         key = hashlib.sha256((str(self.model.Proto()) + str(solver.parameters)).encode()).hexdigest()
         solution = Stored.load(key, len(self.model.Proto().variables))
         if solution is None:
@@ -500,6 +512,7 @@ class Assigner:
                         wire.track = [solver.Value(v) for v in wire._tracks].index(1)
                         wire.layer = "met1" if solver.Value(wire._met1) else "li1"
                         wire.drops = set()
+                        wire.tall = set()
                         wires.append(wire)
         for wire, option, states in self.wire_vars:
             if wire not in wires:
@@ -508,4 +521,6 @@ class Assigner:
                 for state, literal in choices:
                     if solver.Value(literal) and state[2]:
                         wire.drops.add((terminal.slot, terminal.side))
+                    if solver.Value(literal) and state[5] and state[5][0] == "tall":
+                        wire.tall.add((terminal.slot, terminal.side))
         return wires, heights

@@ -236,6 +236,7 @@ class Builder:
             li_space=rule("li.3"), m1_space=rule("m1.2"), li_half=rule("li.1") / 2,
             pad_x_half=rule("ct.1") / 2 + rule("m1.5"),
             pad_y_half=rule("ct.1") / 2 + rule("m1.4"),
+            tall_x_half=rule("ct.1") / 2 + rule("m1.4"), tall_y_half=rule("ct.1") / 2 + rule("m1.5"),
             poly_pad_half=rule("licon.1") / 2 + rule("licon.8"),
             poly_pad_y_half=rule("licon.1") / 2 + rule("licon.8a"), poly_space=rule("poly.2"),
             via_half=rule("ct.1") / 2, via_space=rule("ct.2"),
@@ -452,10 +453,13 @@ class Builder:
                 graph.width(via, self.step("ct.1"), "ct.1", exact=True)
                 graph.tie(end.left, via.left, 0, "ct.1", "via on its branch")
                 if dropped is None:
-                    pad = self.shape(f"m1pad_{wire.name}", "met1", wire.net, via_y - licon / 2 - rule("m1.4"),
-                                     via_y + licon / 2 + rule("m1.4"), end.span)
-                    graph.enclose(pad, via, self.step("m1.5"), "m1.5")
-                    graph.tie(pad.left, via.left, self.step("m1.5"), "m1.5", "via pad")
+                    # m1.5 on one pair of opposite sides: in x on a wide pad, in y on a tall one
+                    tall = (terminal.slot, terminal.side) in wire.tall
+                    y_rule, x_rule = ("m1.5", "m1.4") if tall else ("m1.4", "m1.5")
+                    pad = self.shape(f"m1pad_{wire.name}", "met1", wire.net, via_y - licon / 2 - rule(y_rule),
+                                     via_y + licon / 2 + rule(y_rule), end.span)
+                    graph.enclose(pad, via, self.step(x_rule), x_rule)
+                    graph.tie(pad.left, via.left, self.step(x_rule), x_rule, "tall via pad" if tall else "via pad")
                     placed_vias[key] = pad
                 else:
                     pad = self.shape(f"m1drop_{wire.name}", "met1", wire.net, dropped[0], dropped[1], end.span)

@@ -27,6 +27,7 @@ class Wire:
     layer: str = ""
     drops: set = field(default_factory=set)      # (slot, side) of terminals the met1 trunk reaches from a
                                                  # via on their own strip or pad
+    tall: set = field(default_factory=set)       # (slot, side) of vias on the trunk whose pad takes m1.5 in y
 
     def dropped(self, terminal):
         return (terminal.slot, terminal.side) in self.drops

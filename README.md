@@ -27,7 +27,7 @@ The kit's licon.9 keeps every poly contact 0.11 um from psdm, and neither of sig
 
 A layout that cannot be built stops `ubmorph build` with one line that names the cell, the stage (place, route or compaction) and the cause, exit status 1, and the cell's old views in build/ removed. `ubmorph build` also takes the path of a source instead of a base name.
 
-The channel of a logic cell is routed by one constraint model (ubmorph/layout/assign.py, solved with OR-Tools CP-SAT). Every net picks how it splits into trunks, every trunk a track and a layer, every met1 trunk a via on each branch or a drop to a via on the terminal's own strip or pad, and every poly contact a height and a place on or beside its gate. Shapes of different nets in one column must keep their spacing, and the model takes the choice with the least sum of the pushes that shapes in neighbouring columns would give the compactor. The solve runs on one thread with a fixed seed and a fixed amount of solver work, so it gives the same answer on every run of the same OR-Tools release, which pyproject.toml pins. A solution is kept under ~/.cache/ubmorph (or $UBMORPH_CACHE) by the hash of the model, so only a changed cell is solved again. fa_cx_1 takes several minutes on its first build.
+The channel of a logic cell is routed by one constraint model (ubmorph/layout/assign.py, solved with OR-Tools CP-SAT). Every net picks how it splits into trunks, every trunk a track and a layer, every met1 trunk a via on each branch (with a wide or a tall pad) or a drop to a via on the terminal's own strip or pad, and every poly contact a height and a place on or beside its gate. Shapes of different nets in one column must keep their spacing, and the model takes the choice with the least sum of the pushes that shapes in neighbouring columns would give the compactor, then the fewest met1 trunks, drops and contacts off centre. The solve runs on one thread with a fixed seed and a fixed amount of solver work, so it gives the same answer on every run of the same OR-Tools release, which pyproject.toml pins. A solution is kept under ~/.cache/ubmorph (or $UBMORPH_CACHE) by the hash of the model, so only a changed cell is solved again. fa_cx_1 takes about two minutes on its first build, and its solve ends with a proof that no assignment in the model is narrower.
 
 The committed views in lef/, cdl/ and verilog/ must equal a rebuild, which signoff's rebuilt check enforces. After a change to a source, the rule table or the generator, `make views` rebuilds and copies the new LEF, CDL and Verilog into those folders. To see why a cell has its width, `python -m ubmorph build CELL --explain` prints the chain of rules along the critical path of the compaction, and for each gap between columns that the routing widens, the push and the pair of shapes that causes most of it (for example `.venv/bin/python -m ubmorph build fa_cx_1 --explain`).
 

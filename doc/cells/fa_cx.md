@@ -137,40 +137,40 @@ The settled values and the single-input arcs are correct, so timing analysis is 
 
 ## Layout in ubm_sh
 
-The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Module 1 is one diffusion run in each row, so its four muxes share their data contacts, and H and HN each join their n and p devices in one column. Modules 2 and 3 keep the breaks that their p rows need. The inverters sit in pairs on a shared supply contact (AN and BN, BB and CN, COUT and SUM), and CB stands alone. There are six diffusion breaks in all.
+The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Module 1 is one diffusion run in each row, so its four muxes share their data contacts, and H and HN each join their n and p devices in one column. Module 3 comes before module 2, and both keep the breaks that their p rows need. The inverters sit in pairs on a shared supply contact (AN and BN, CB and CN, SUM and COUT), and BB stands alone. There are six diffusion breaks in all.
 
-The channel is routed by one constraint model for the whole cell (the channel assignment, ubmorph/layout/assign.py). Each net is one trunk, a trunk per row joined by a third, or a trunk from each of its columns to the next. Each trunk takes a track and a layer. A met1 trunk reaches each branch through a via on the trunk, or drops to a via on the terminal's own strip or poly contact. Each poly contact takes one of four heights in its channel (the lowest and highest that the rules allow, the middle, and 0.48 um above the lowest), or of the lowest and highest where the channel is under channel.staggered, and sits on its gate or 0.13 um to either side. Shapes of different nets in one column must keep their spacing. Shapes in neighbouring columns may come closer than their spacing at the contacted pitch, and the model counts the push that the compactor would then give and takes the assignment with the least sum. Every spacing is measured along the diagonal, as both signoff decks measure it.
+The channel is routed by one constraint model for the whole cell (the channel assignment, ubmorph/layout/assign.py). Each net is one trunk, a trunk per row joined by a third, or a trunk from each of its columns to the next. Each trunk takes a track and a layer. A met1 trunk reaches each branch through a via on the trunk, whose pad takes the 0.06 um of m1.5 in x (0.29 by 0.23 um) or in y (0.23 by 0.29 um), or drops to a via on the terminal's own strip or poly contact. Each poly contact takes one of four heights in its channel (the lowest and highest that the rules allow, the middle, and 0.48 um above the lowest), or of the lowest and highest where the channel is under channel.staggered, and sits on its gate or 0.13 um to either side. Shapes of different nets in one column must keep their spacing. Shapes in neighbouring columns may come closer than their spacing at the contacted pitch, and the model counts the push that the compactor would then give and takes the assignment with the least sum. Among assignments of equal width it takes the fewest met1 trunks, then the fewest drops and contacts off centre. Every spacing is measured along the diagonal, as both signoff decks measure it.
 
 | figure | ubm_sh__fa_cx_1 | kit fa_1 | kit fah_1 |
 |---|---|---|---|
-| width | 12.42 um (27 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
-| area | 33.78 um2 | 20.02 um2 | 33.78 um2 |
+| width | 11.96 um (26 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
+| area | 32.53 um2 | 20.02 um2 | 33.78 um2 |
 | transistors | 30 | 28 | 32 |
-| met1 lines off the rails | 16 trunks, 50.62 um in all, 11 shapes once merged | 3 | 12 shapes |
+| met1 lines off the rails | 14 trunks, 53.44 um in all, 11 shapes once merged | 3 | 12 shapes |
 | li1 trunks | 5 | | |
-| mcon vias off the rails | 40 | 9 | 16 |
+| mcon vias off the rails | 39 | 9 | 16 |
 
 Our figures come from `python -m ubmorph build fa_cx_1` on the commit that last changed this table, and the kit's met1 and mcon counts from reading its GDS (shapes that lie wholly between the rails). The kit's fa_1 carries A and B on two of its three met1 lines, with 9 vias. On the same commit the cell passed drc, lvs, pex, lef, abutment, logic and the four faults in `signoff run signoff/ubmorph.toml`, and the fill cells' LU.2 and LU.3 items passed beside it.
 
 ### Where the width goes
 
-Before rounding to sites the cell is 12.12 um.
+Before rounding to sites the cell is 11.96 um, exactly 26 sites.
 
 | part | um |
 |---|---|
 | 15 gate columns at the contacted pitch of 0.42 um, and both cell ends | 6.82 |
 | 6 diffusion breaks, 0.52 um each beyond a shared contact | 3.12 |
-| routing: pushes between shapes of different nets in neighbouring columns | 2.12 |
-| three diffusion ends whose contacts lack 0.06 um above and below (licon.5c in place of licon.5a) | 0.06 |
-| rounding to 27 sites | 0.30 |
+| routing: pushes between shapes of different nets in neighbouring columns | 1.94 |
+| four diffusion ends whose contacts lack 0.06 um above and below (licon.5c in place of licon.5a) | 0.08 |
+| rounding to 26 sites | 0.00 |
 
 The routing term is the channel assignment's own sum, and the compacted width agrees with it to the step. Of the routing term:
 
-- 0.65 um is li1 between a poly contact and a strip that crosses the channel beside it, in 5 gaps at 0.13 um each.
-- 0.40 um is li1 of a poly contact against a supply strip along the diagonal: B and BN at their highest contact heights beside VPWR, and the two output inverters, whose 0.60 um channel keeps one contact height, beside VGND.
-- 1.07 um is met1, a via pad of a gate net beside a via pad of a diffusion net in the next column. Module 1 holds 0.63 um of it.
+- 0.78 um is li1 between a poly contact and a strip that reaches into the channel beside it, in 6 gaps at 0.13 um each.
+- 0.40 um is li1 of a poly contact against a supply strip along the diagonal: B and CN at their highest contact heights beside VPWR, and the two output inverters, whose 0.60 um channel keeps one contact height, beside VGND.
+- 0.76 um is met1, a via pad of a gate net beside a via pad of a diffusion net in the next column. Module 1 holds all of it but 0.005 um.
 
-The build's solve stops at its work limit of 100 units without a proof, and a solve of the same model at 300 units proved this sum the least for this device order. `python -m ubmorph build fa_cx_1 --explain` prints the critical path.
+The build's solve proves this sum the least for this device order within its work limit of 100 units. `python -m ubmorph build fa_cx_1 --explain` prints the critical path and the largest push in each gap.
 
 ### History of the width
 
@@ -185,14 +185,18 @@ The build's solve stops at its work limit of 100 units without a proof, and a so
 | channel assignment by constraint model, eight breaks as before | 13.34 um (29 sites) |
 | module 1 in one run per row, six breaks | 12.88 um (28 sites) |
 | four poly contact heights per channel, work limit 100 units | 12.42 um (27 sites) |
+| module 3 before module 2, CB and CN inverters after them (same solver settings) | 12.615 um before rounding |
+| the solve weighs width before every tie-breaker and uses linearization level 1, so it ends with a proof | 11.965 um before rounding |
+| a via on a trunk may take a tall pad | 11.96 um (26 sites) |
 
 ### Still open
 
-The cell is 27 sites against the 26 sites (11.96 um) that the dense-layout work asks for and the 22 sites it aims at, and as wide as the kit's fah_1, which has two transistors more.
+The cell meets the 26 sites (11.96 um) that the dense-layout work asks for with no margin: one grid step more in any push takes it to 27. It is one site under the kit's fah_1, which has two transistors more, and four sites over the 22 that the work aims at.
 
 - Every TG mux joins its output in one column, so most gates have a strip crossing the channel on one side. A contact can move off its gate, away from the strip, only where a break or the cell edge lies beyond, because elsewhere it meets the next gate's poly. The placer does not choose device orientations, so a column whose n and p nets differ cannot be asked for where a crossing would cost width.
-- The solve is far from settled at 100 units. One other six-break order, with module 3 before module 2 and the CB and CN inverters after them, compacted to 11.965 um at 300 units (5 nm over 26 sites) and to 12.615 um at 100 units. A small change to the model (contact stacks 0.06 um from the diffusion edges, to save licon.5c at the run ends) made both orders come out wider at the same limits, so we kept neither. The present order gives 12.12 um at 100 units, which a solve at 300 units proved the least for it.
-- A search over 467 device orders with 4 to 8 breaks, run once with the channel assignment while this order was chosen (two contact heights per channel, work limits of 8 and 20 units), routed none with fewer than six breaks, and every one of the 30 six-break orders that routed keeps module 1 as one run and modules 2 and 3 as one block, as this order does. In one four-break order, where module 1 and the AN and BN inverters form one run, the model has no assignment for the seven nets A, AN, BB, BN, CB, H and HN, and it has one as soon as any of A, AN, BB, H or HN is left out. The model has no dogleg through a column that holds no terminal of the net.
+- A search over 467 device orders with 4 to 8 breaks, run once with the channel assignment while the previous order was chosen (two contact heights per channel, work limits of 8 and 20 units), routed none with fewer than six breaks, and every one of the 30 six-break orders that routed keeps module 1 as one run and modules 2 and 3 as one block, as this order does. In one four-break order, where module 1 and the AN and BN inverters form one run, the model has no assignment for the seven nets A, AN, BB, BN, CB, H and HN, and it has one as soon as any of A, AN, BB, H or HN is left out. The model has no dogleg through a column that holds no terminal of the net.
+- Four breaks is the least for this netlist with every column on one gate net: a constraint model of the two rows' Euler paths, run once for this change and not kept, finds no order with three. In the 30 four-break orders it listed, module 1 forms one run with the BB and BN inverters and modules 2 and 3 form another. Six of those four-break orders, two five-break orders that keep modules 2 and 3 as one run, and two six-break orders with module 1 in one run with the BB and BN inverters have no channel assignment in the model as it stood before tall pads; each proof took under a minute. In all of them a column inside a run carries one net from the n row to the p row (BN, BB or CN), and every net that passes that column must take met1.
+- With the earlier order the model's least sum is 12.12 um, with tall pads as well.
 
 ## Double height
 
