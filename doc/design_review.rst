@@ -161,3 +161,43 @@ The design review of the architecture lists its findings on the router change (m
      - Channel minima in the rule table, checked per column, with a fallback to one contact height that the least-width estimate counts.
      - tests/test_rules.py (both minima equal the sum of their rules), tests/test_dense.py (a 0.65 / 1.0 um column keeps one contact height and ``--explain`` says so, a 0.42 / 0.64 um column takes two). The ubm_dh case of a split column beside a 1.0 um pull-up is not written yet.
      - Partly built. channel.staggered and channel.split are in the rule table, and a gate column takes the second contact height only where its channel holds channel.staggered (the output inverters of fa_cx_1 keep one). Split-gate columns are not checked against channel.split yet, because no cell has one and ubm_dh is not drawn.
+
+Review of the adder bench step
+------------------------------
+
+The design review of the architecture lists four findings on the adder bench step. Each row below gives the fix, the test or run that holds it and how far it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - BR-1
+     - The paper's delay leaves out pulses on outputs that should stay steady. At ss fa_cx_1's delay was 1097.5 ps against fa_1's 1094.8, but its SUM pulse on 110 to 101 ended at 1116 ps, so a slightly faster B arc would pass a delay row while the cell still settled after fa_1.
+     - high
+     - The paper's delay stays the reported figure; the binding row is the settling time, to the last 50 % crossing of either output, changing or not.
+     - tests/test_adder_bench.py (a pulse on a steady output that ends after the changing edge sets the settling time), and the spec row adder_sh_settle.
+     - Covered now. The row holds at both corners (0.982 at tt, 0.913 at ss).
+   * - BR-2
+     - Rows "fa_cx_1 no worse than fa_1" would bind ubm_dh too, whose pull-ups are sized for sleep leakage, so it would fail by design.
+     - high
+     - Delay and PDP rows bind ubm_sh only; ubm_dh is held to settling and leakage, with delay and PDP as stretch rows.
+     - The spec rows of signoff/ubmorph.toml name the ubm_sh deck only (adder56_sh); the ubm_dh rows come with the retarget step.
+     - Covered for ubm_sh. The ubm_dh deck and rows are not built yet.
+   * - BR-3
+     - The bench was not budgeted. At a 1 ps maximum step it took 233 s (tt) and 447 s (ss) for two adders, and a failing ubm_dh netlist would void the ubm_sh run.
+     - high
+     - A 10 ps maximum step, one deck per template with its own fa_1, and a budget of 60 s at tt and 120 s at ss per deck.
+     - The bench prints sim_seconds, ngspice's own elapsed time, and .ci/run prints it per corner as a benchmark line after the sign-off run.
+     - Covered now. The ubm_sh deck took 24.5 s at tt and 26.4 s at ss alone (signoff sim), and 34.1 and 32.2 s inside a whole sign-off run.
+   * - BR-4
+     - Step 2 had no exit: the schematic beat fa_1, and extraction took the first landing to 1.06 times fa_1's delay and 1.58 times its PDP, so the gap was mostly wiring, which a circuit change cannot recover.
+     - medium
+     - Step 2 is judged on the dense layout; unmet rows stay pending with their attempts, and retargeting starts once the bench exists.
+     - The bench's rows after the dense-layout work: delay 0.974 and 0.906 times fa_1's, PDP 1.353 and 1.271 times (tt, ss).
+     - Open. The PDP row ubmorph:spec:adder_sh_pdp is on signoff/pending with its figures.

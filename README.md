@@ -31,13 +31,18 @@ The channel of a logic cell is routed by one constraint model (ubmorph/layout/as
 
 The committed views in lef/, cdl/ and verilog/ must equal a rebuild, which signoff's rebuilt check enforces. After a change to a source, the rule table or the generator, `make views` rebuilds and copies the new LEF, CDL and Verilog into those folders. To see why a cell has its width, `python -m ubmorph build CELL --explain` prints the chain of rules along the critical path of the compaction, and for each gap between columns that the routing widens, the push and the pair of shapes that causes most of it (for example `.venv/bin/python -m ubmorph build fa_cx_1 --explain`).
 
+## Benches
+
+The adder bench (benches/adder56_sh.sp) puts ubm_sh__fa_cx_1 and the kit's fa_1 in one deck by the method of the lead paper, Section 4, and signoff runs it at both corners on the extracted netlists as the [[bench]] adder56_sh. The deck is written by `python -m ubmorph.study.adder deck sh` and must equal that output, which a unit test checks. After each run `python -m ubmorph.study.adder analyse` reads the waveforms and prints the delay, settling time, power, PDP, largest pulse on a steady output and wrong settled outputs of each adder, their ratios to fa_1, and the run's own time (sim_seconds). While working, `signoff sim signoff/ubmorph.toml adder56_sh` prints them without a whole sign-off. doc/cells/fa_cx.md gives the figures.
+
 ## Layout
 
 | folder | contains |
 |---|---|
 | rules/ | sky130.toml, the rule table with both templates |
 | cells/ | the single-height cell sources |
-| ubmorph/ | the Python package (source reader, layout, writers, command line) |
+| ubmorph/ | the Python package (source reader, layout, writers, command line, and ubmorph/study for the benches' analysis) |
+| benches/ | the generated bench decks |
 | lef/, cdl/, verilog/ | the committed views, named by full cell name |
 | signoff/ | ubmorph.toml, the locked ubmorph.limits.toml, and pending |
 | doc/ | cell notes, the source format and the design review |

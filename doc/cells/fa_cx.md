@@ -47,93 +47,55 @@ Every device has L = 0.15 um, nf = 1 and no stack. The n devices are nfet_01v8 a
 
 The generator limits a finger to 0.65 um in the n row and 1.0 um in the p row. Every internal device is n 0.42 / p 0.64. The routing channel in the layout depends on these widths, so we keep them wherever speed allows. The output inverters use n 0.65 / p 1.0, the same as the output stage of fa_1, so the cell drives the same load as the kit cell.
 
-The critical path is B to BN, through module 1 to H or HN, then through the select gates of modules 2 and 3 to the outputs. BN is the most heavily loaded internal node. It drives the BB inverter, the module 1 TG into H or HN (2.12 um of select gates on each), and the data input of module 3, which reaches the COUT inverter when H is low. At tt the rising edge of BN through MP_BN takes about 90 ps.
+The critical path is B to BN, through module 1 to H or HN, then through the select gates of modules 2 and 3 to the outputs. BN is the most heavily loaded internal node. It drives the BB inverter, the module 1 TG into H or HN (2.12 um of select gates on each), and the data input of module 3, which reaches the COUT inverter when H is low.
 
-We tried the following changes on the same bench (worst delay over all 56 transitions at FO4):
+The first landing quoted a 25 % lead in delay over fa_1 from a pre-layout bench whose drivers were stronger than the method's inv_1. That bench, its sizing trials and its delay, swing, leakage and energy tables are withdrawn. The figures below come from the adder bench on the extracted cells. Swing and leakage after extraction come with the swing and leakage benches.
 
-| change | tt (ps) | ss (ps) |
-|---|---|---|
-| none (source) | 294 | 462 |
-| MP_BN 1.0 | 287 | 460 |
-| MN_BN 0.65, MP_BN 1.0 | 266 | 418 |
-| BN and BB inverters n 0.65 / p 1.0 | 259 | 394 |
-| p 1.0 in every internal inverter | 266 | 424 |
-| p 1.0 in module 1 | 305 | 483 |
-| p 1.0 in every internal device | 292 | 467 |
-| sky130_fd_sc_hd__fa_1 | 394 | 654 |
+## The adder bench
 
-We keep the source sizing. It is full swing at both corners, every transition is correct, and the cell is 25 % faster than fa_1 at tt and 29 % faster at ss. Wider p devices in the TGs make the cell slower, because they add load on BN and BB without shortening the path. If the B arcs must be faster, the one change worth making is MN_BN / MP_BN to n 0.65 / p 1.0, which takes about 10 % off at both corners. It raises the gate width on B from 1.06 to 1.65 um and leaves the CIN to COUT arcs unchanged.
+benches/adder56_sh.sp follows the method of the paper's Section 4. It is written by `python -m ubmorph.study.adder deck sh`, and ubmorph/study/adder.py reads the waveforms it writes and prints the figures. signoff runs it as the [[bench]] adder56_sh at both corners on the netlists that it extracts from our GDS and from the kit's fa_1, with gmin and abstol at 1e-15.
 
-## Simulation
+- ubm_sh__fa_cx_1 and the kit's sky130_fd_sc_hd__fa_1 sit in one deck. Each of A, B and CIN of each adder comes from an ideal source with 20 ps edges through two kit inv_1 in series, and each of SUM and COUT drives four kit inv_1. Each adder has three supplies of its own: the adder, its input buffers and its loads.
+- One transient steps through 57 input states, 2.5 ns each, that hold all 56 ordered transitions between the 8 states once (an Euler circuit of the complete directed graph on 8 states, from state 000). It is stepped at 1 ps with a 10 ps maximum step.
+- Delay: from the last changing input's 50 % crossing at the adder pin to the crossing after which a changing output stays on its new side, worst over transitions and outputs. An output that does not change in a transition gives no delay there.
+- Settling time: from the same input crossing to the last 50 % crossing of either output in the state, changing or not, so a pulse on a steady output counts.
+- Power: the mean, over the 56 transitions, of the power drawn from the adder's supply and from its buffers' supply. PDP is delay times power.
+- Pulse: the largest excursion from its rail of an output that should stay steady, and the time it spends past 50 %.
+- Wrong outputs: settled outputs, read at the end of each state, that differ from the function.
 
-These are schematic figures before extraction. The run is a pre-layout simulation of the source netlist at tt_025C_1v80 and ss_100C_1v60 with gmin 1e-15 and abstol 1e-15, on ngspice-45 with one thread and the kit's combined models. The decks (fa_cx_src_tt.spice and fa_cx_src_ss.spice) are generated from cells/fa_cx_1.toml and are kept outside the repository. The source devices carry no ad or as, so junction capacitance is not modelled.
+### Figures
 
-The bench is the same for fa_cx_1 and for fa_1, which sits in the same deck with its own drivers and loads:
+From `signoff sim signoff/ubmorph.toml adder56_sh` on the commit that added the bench, with the layout of the dense-layout work (26 sites). The states are read A B CIN, and ss_100C_1v60 runs at 1.6 V.
 
-- Each input is driven through two inverters of n 0.65 / p 1.0. This gives edges of about 25 to 65 ps (10 to 90 %) at the cell pins at tt, the slowest on A, which carries the most gate.
-- Each output is loaded by four such inverters (FO4).
-- The 8 static states are solved by operating point. The 56 ordered transitions are applied in one transient as a single tour of the state graph, with 20 ps source edges and 2 ns (tt) or 4 ns (ss) per state.
-- Delay is measured from the 50 % point of the first input pin to change to the last 50 % crossing of the output.
-- Leakage is the current from the cell's VPWR, with VPB tied to VPWR.
+| figure | fa_cx_1 tt | fa_1 tt | ratio tt | fa_cx_1 ss | fa_1 ss | ratio ss |
+|---|---|---|---|---|---|---|
+| delay (ps) | 619.0 | 635.4 | 0.974 | 991.1 | 1094.1 | 0.906 |
+| settling time (ps) | 624.1 | 635.4 | 0.982 | 998.9 | 1094.1 | 0.913 |
+| power, adder and buffers (uW) | 40.51 | 29.16 | 1.389 | 32.22 | 22.96 | 1.403 |
+| of which the adder's own supply (uW) | 29.99 | 15.07 | | 23.78 | 11.77 | |
+| of which the input buffers (uW) | 10.52 | 14.10 | | 8.44 | 11.19 | |
+| PDP (fJ) | 25.08 | 18.53 | 1.353 | 31.93 | 25.12 | 1.271 |
+| largest pulse on a steady output | 1.815 V, 375 ps | 1.117 V, 149 ps | | 1.619 V, 596 ps | 1.049 V, 298 ps | |
+| wrong settled outputs | 0 | 0 | | 0 | 0 | |
 
-### Function and swing
+At tt fa_cx_1's delay is set by 011 to 001 on COUT and fa_1's by 101 to 001 on SUM. The ngspice run took 24.5 s at tt and 26.4 s at ss alone (the bench's sim_seconds), and 34.1 and 32.2 s inside a whole sign-off run beside the other checks, against budgets of 60 and 120 s.
 
-SUM and COUT are correct in all 8 states and after all 56 transitions at both corners. The static levels are full rail at every node. VDD minus the lowest high level is below 0.1 uV at every node, which is the print resolution.
+fa_cx_1's delay and settling time are under fa_1's at both corners, so the settling row holds. Its PDP is 1.35 times fa_1's at tt and 1.27 times at ss, so the PDP row does not hold and stays on signoff/pending. The buffers draw less for fa_cx_1, because its pins carry less gate, but the adder's own supply draws twice what fa_1's does: seven inverters, H and HN each driving four select gates, and the fights and pulses described under Hazards. No circuit change has been tried on this bench yet.
 
-| node | highest low, tt (nV) | highest low, ss (nV) |
-|---|---|---|
-| H | 17.0 | 16.3 |
-| HN | 17.0 | 16.2 |
-| SUMN | 13.6 | 12.9 |
-| COUTN | 17.0 | 16.3 |
-| SUM | 2.1 | 1.6 |
-| COUT | 2.1 | 1.6 |
+### A second measurement
 
-### Delay at FO4
-
-| arc | fa_cx_1 tt rise / fall (ps) | fa_1 tt rise / fall (ps) | fa_cx_1 ss rise / fall (ps) | fa_1 ss rise / fall (ps) |
-|---|---|---|---|---|
-| A to SUM | 226 / 205 | 385 / 358 | 359 / 332 | 638 / 609 |
-| B to SUM | 292 / 294 | 394 / 347 | 454 / 462 | 654 / 593 |
-| CIN to SUM | 223 / 191 | 369 / 354 | 341 / 310 | 611 / 604 |
-| A to COUT | 225 / 228 | 157 / 286 | 358 / 361 | 245 / 477 |
-| B to COUT | 273 / 289 | 161 / 296 | 437 / 453 | 248 / 494 |
-| CIN to COUT | 152 / 169 | 154 / 270 | 233 / 264 | 237 / 451 |
-| worst, any transition | 294 | 394 | 462 | 654 |
-
-The arcs are the worst single-input transitions. Transitions in which two or three inputs change were no slower. fa_1 is faster from A and B to a rising COUT, because its carry is a single complex gate. The ripple arc from CIN to COUT is as fast as fa_1 on the rising edge and 100 ps faster (tt) on the falling edge.
-
-As a check on the missing junction capacitance, we added ad = as = 0.29 W and pd = ps = 2 (W + 0.29) to every device of both cells. The worst delay became 374 ps against 461 ps for fa_1 at tt, and 608 ps against 798 ps at ss. fa_cx_1 is more sensitive to diffusion than fa_1 but stays ahead, and function and swing are unchanged.
-
-### Leakage
-
-| A B CIN | fa_cx_1 tt (pA) | fa_1 tt (pA) | fa_cx_1 ss (pA) | fa_1 ss (pA) |
-|---|---|---|---|---|
-| 0 0 0 | 10.63 | 3.23 | 5.92 | 1.80 |
-| 0 0 1 | 10.70 | 6.28 | 8.88 | 5.11 |
-| 0 1 0 | 10.70 | 4.11 | 8.88 | 4.55 |
-| 0 1 1 | 12.10 | 6.29 | 8.72 | 5.12 |
-| 1 0 0 | 10.64 | 4.11 | 8.69 | 4.56 |
-| 1 0 1 | 12.11 | 4.11 | 9.52 | 4.55 |
-| 1 1 0 | 12.11 | 4.17 | 9.52 | 4.59 |
-| 1 1 1 | 12.11 | 7.28 | 11.49 | 7.85 |
-
-At these levels the off current of pfet_01v8_hvt in the kit models is mostly GIDL (about 1.5 pA per um at 1.8 V), which the models hold constant with temperature. The ss figures at 100 C are therefore no higher than the tt figures at 25 C. fa_cx_1 leaks about twice as much as fa_1 because it has 47 % more p width.
-
-### Switching energy
-
-Over the 56 transitions the cell draws 41.5 fJ per transition from VPWR at tt (fa_1 26.3 fJ) and 32.2 fJ at ss (fa_1 20.2 fJ). Part of the difference comes from the two glitches below.
+ngspice's own .meas on a copy of the tt run gave, for 011 to 001, B at 50 % at 45.07676 ns and COUT at 50 % at 45.69576 ns, 619.00 ps apart, as the analysis prints, and mean currents of 16.6626 uA (adder) and 5.8432 uA (buffers) over the 56 transitions, 40.510 uW at 1.8 V against the analysis' 40.509 uW. tests/test_adder_bench.py checks the analysis against hand readings of piecewise-linear waves: a delay within 1 ps, a power within 1 %, a settling time set by a pulse on a steady output, and unequal delays in both orders.
 
 ## Hazards
 
-H and HN are not simultaneous when B switches. The one fed from BB trails the one fed from BN by one inverter, up to 84 ps at tt and 133 ps at ss. During that window one device of each TG pair in modules 2 and 3 is on in both branches, so the two data inputs briefly fight through single devices. This costs energy but no output error was seen.
+H and HN are not simultaneous when B switches. The one fed from BB trails the one fed from BN by one inverter. The withdrawn pre-layout bench put that at up to 84 ps at tt and 133 ps at ss; it is not measured after extraction yet. During that window one device of each TG pair in modules 2 and 3 is on in both branches, so the two data inputs briefly fight through single devices. This costs energy, and the adder bench sees no wrong settled output.
 
 When B and CIN change together, CN reaches modules 2 and 3 before H does, and the output pulses to the wrong value before it settles:
 
-- 110 to 101 gives a pulse on SUM of 1.32 V and 130 ps at tt (1.20 V and 210 ps at ss).
-- 010 to 001 gives a pulse on COUT of 1.05 V and 95 ps at tt (0.94 V and 150 ps at ss).
+- 110 to 101 gives a pulse on SUM that reaches the far rail (1.815 V from VPWR) and stays past 50 % for 375 ps at tt (1.619 V and 596 ps at ss).
+- 010 to 001 gives a pulse on COUT of 1.808 V and 398 ps at tt (1.614 V and 631 ps at ss).
 
-The settled values and the single-input arcs are correct, so timing analysis is not affected. The pulses must be kept in mind if SUM or COUT ever reaches a clock, a reset or an asynchronous input. In a ripple chain CIN normally arrives well after A and B, and the pulse does not occur. fa_1 shows at most 0.29 V on a steady output on the same bench.
+These are the adder bench's figures on the extracted cell. fa_1 moves by at most 3 mV on the same two transitions, and its largest pulse anywhere in the bench is 1.117 V for 149 ps at tt. The pulses end before fa_cx_1's worst changing edge, so they do not set its settling time at either corner, and the settled values are correct. They must be kept in mind if SUM or COUT ever reaches a clock, a reset or an asynchronous input. In a ripple chain CIN normally arrives well after A and B, and the pulse does not occur. Timing the CIN data path against H, which would remove them, is not tried yet.
 
 ## Layout in ubm_sh
 
