@@ -80,7 +80,27 @@ From `signoff sim signoff/ubmorph.toml adder56_sh` on the commit that added the 
 
 At tt fa_cx_1's delay is set by 011 to 001 on COUT and fa_1's by 101 to 001 on SUM. The ngspice run took 24.5 s at tt and 26.4 s at ss alone (the bench's sim_seconds), and 34.1 and 32.2 s inside a whole sign-off run beside the other checks, against budgets of 60 and 120 s.
 
-fa_cx_1's delay and settling time are under fa_1's at both corners, so the settling row holds. Its PDP is 1.35 times fa_1's at tt and 1.27 times at ss, so the PDP row does not hold and stays on signoff/pending. The buffers draw less for fa_cx_1, because its pins carry less gate, but the adder's own supply draws twice what fa_1's does: seven inverters, H and HN each driving four select gates, and the fights and pulses described under Hazards. No circuit change has been tried on this bench yet.
+fa_cx_1's delay and settling time are under fa_1's at both corners, so the settling row holds. Its PDP is 1.35 times fa_1's at tt and 1.27 times at ss, so the PDP row does not hold and stays on signoff/pending. The buffers draw less for fa_cx_1, because its pins carry less gate, but the adder's own supply draws twice what fa_1's does: seven inverters, H and HN each driving four select gates, and the fights and pulses described under Hazards. 
+Two sizing changes were built and run through the bench on their extracted layouts, and neither is kept:
+
+| change | PDP ratio tt | PDP ratio ss | settling ratio tt | settling ratio ss | width |
+|---|---|---|---|---|---|
+| none (the cell as committed) | 1.353 | 1.271 | 0.982 | 0.913 | 26 sites |
+| output inverters n 0.42 / p 0.64 | 1.341 | 1.281 | 0.987 | 0.933 | 27 sites |
+| p devices of modules 1, 2 and 3 and of the BB inverter at 0.42 um | 1.321 | 1.376 | 0.987 | 1.018 | 26 sites |
+
+Sizing moves the adder's own power by under 4 %. The gap to fa_1 is the number of nodes that switch: seven inverters and the two select nets H and HN, each with its diffusion and wiring. Closing it needs a circuit with fewer switching nodes inside the paper's class, which is not tried yet.
+
+### Leakage
+
+A one-off run, not committed, held each extracted cell in all 8 input states by operating point, with the decks' model lines and gmin and abstol at 1e-15, and read the current from each cell's own supply (VPWR and VPB joined).
+
+| figure | fa_cx_1 tt | fa_1 tt | ratio tt | fa_cx_1 ss | fa_1 ss | ratio ss |
+|---|---|---|---|---|---|---|
+| worst state leakage (pA) | 11.89 (101, 110, 111) | 7.19 (111) | 1.654 | 32.69 (111) | 12.95 (111) | 2.524 |
+| best state leakage (pA) | 10.41 (000) | 3.10 (000) | | 28.79 (000) | 8.24 (000) | |
+
+The leakage bench of the studies step will hold these as a committed bench.
 
 ### A second measurement
 
@@ -92,8 +112,8 @@ H and HN are not simultaneous when B switches. The one fed from BB trails the on
 
 When B and CIN change together, CN reaches modules 2 and 3 before H does, and the output pulses to the wrong value before it settles:
 
-- 110 to 101 gives a pulse on SUM that reaches the far rail (1.815 V from VPWR) and stays past 50 % for 375 ps at tt (1.619 V and 596 ps at ss).
-- 010 to 001 gives a pulse on COUT of 1.808 V and 398 ps at tt (1.614 V and 631 ps at ss).
+- 110 to 101 gives a pulse on SUM, which stays low, that rises 1.815 V from VGND, to the far rail, and stays past 50 % for 375 ps at tt (1.619 V and 596 ps at ss).
+- 010 to 001 gives a pulse on COUT, which also stays low, of 1.808 V and 398 ps at tt (1.614 V and 631 ps at ss).
 
 These are the adder bench's figures on the extracted cell. fa_1 moves by at most 3 mV on the same two transitions, and its largest pulse anywhere in the bench is 1.117 V for 149 ps at tt. The pulses end before fa_cx_1's worst changing edge, so they do not set its settling time at either corner, and the settled values are correct. They must be kept in mind if SUM or COUT ever reaches a clock, a reset or an asynchronous input. In a ripple chain CIN normally arrives well after A and B, and the pulse does not occur. Timing the CIN data path against H, which would remove them, is not tried yet.
 
