@@ -61,7 +61,7 @@ def edges(sum_rise_delay, sum_fall_delay, cout_delay):
 
 
 def test_a_delay_against_its_hand_reading():
-    # B crosses 50% at 4.10 ns, SUM crosses on its way down at 4.10 + 0.30 ns: 300 ps by hand
+    # B crosses 50% at 4.10 ns and SUM, on its way down, at 4.10 + 0.30 ns, read off the ramps: 300 ps
     result = figures(waves_for(STATES, edges(0.2 * NS, 0.3 * NS, 0.25 * NS)), "cx", VDD, STATES, 2 * NS)
     assert abs(result.delay - 300e-12) <= 1e-12
     assert result.delay_at == "001->011 SUM"
@@ -108,7 +108,7 @@ def test_wrong_settled_output_is_counted():
 
 
 def test_power_against_the_integral_of_the_supply_current():
-    # 10 uA for 1 ns in each 2 ns period on top of 1 uA, from 2 ns to 6 ns: mean 6 uA, by hand 10.8 uW
+    # 10 uA for 1 ns in each 2 ns period on top of 1 uA, from 2 ns to 6 ns: a mean of 6 uA, 10.8 uW at 1.8 V
     states = STATES
     waves = waves_for(states, edges(0.2 * NS, 0.2 * NS, 0.2 * NS))
     times = waves["time"]

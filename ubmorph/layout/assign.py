@@ -11,9 +11,9 @@ from ubmorph.layout.route import RouteError, Routing, Terminal, Wire
 
 # work limit of one solve, in the solver's deterministic time units, so that a run is repeatable
 WORK_LIMIT = 100.0
-# weights in the objective: a grid step of push outweighs all the tie-breakers of a cell together, so the
-# width comes first; then a met1 trunk, which takes a track from the block's router and adds vias, costs
-# more than a drop or a contact moved off its gate
+# weights in the objective: a grid step of push weighs 100, so the width comes first wherever a cell's
+# tie-breakers add up to less (56 in fa_cx_1); then a met1 trunk, which takes a track from the block's router
+# and adds vias, costs more than a drop or a contact moved off its gate
 PUSH_WEIGHT = 100
 MET1_WEIGHT = 3
 
