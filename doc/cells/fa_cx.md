@@ -81,13 +81,14 @@ From `signoff sim signoff/ubmorph.toml adder56_sh` on the commit that added the 
 At tt fa_cx_1's delay is set by 011 to 001 on COUT and fa_1's by 101 to 001 on SUM. The ngspice run took 24.5 s at tt and 26.4 s at ss alone (the bench's sim_seconds), and 34.1 and 32.2 s inside a whole sign-off run beside the other checks, against budgets of 60 and 120 s.
 
 fa_cx_1's delay and settling time are under fa_1's at both corners, so the settling row holds. Its PDP is 1.35 times fa_1's at tt and 1.27 times at ss, so the PDP row does not hold and stays on signoff/pending. The buffers draw less for fa_cx_1, because its pins carry less gate, but the adder's own supply draws twice what fa_1's does: seven inverters, H and HN each driving four select gates, and the fights and pulses described under Hazards. 
-Two sizing changes were built and run through the bench on their extracted layouts, and neither is kept:
+Three sizing changes were built and run through the bench on their extracted layouts, and none is kept:
 
 | change | PDP ratio tt | PDP ratio ss | settling ratio tt | settling ratio ss | width |
 |---|---|---|---|---|---|
 | none (the cell as committed) | 1.353 | 1.271 | 0.982 | 0.913 | 26 sites |
 | output inverters n 0.42 / p 0.64 | 1.341 | 1.281 | 0.987 | 0.933 | 27 sites |
 | p devices of modules 1, 2 and 3 and of the BB inverter at 0.42 um | 1.321 | 1.376 | 0.987 | 1.018 | 26 sites |
+| MN_CN at L = 0.30 um, to slow CN's fall against H | 1.346 | 1.269 | 0.972 | 0.905 | 27 sites |
 
 Sizing moves the adder's own power by under 4 %. The gap to fa_1 is the number of nodes that switch: seven inverters and the two select nets H and HN, each with its diffusion and wiring. Closing it needs a circuit with fewer switching nodes inside the paper's class, which is not tried yet.
 
@@ -115,7 +116,7 @@ When B and CIN change together, CN reaches modules 2 and 3 before H does, and th
 - 110 to 101 gives a pulse on SUM, which stays low, that rises 1.815 V from VGND, to the far rail, and stays past 50 % for 375 ps at tt (1.619 V and 596 ps at ss).
 - 010 to 001 gives a pulse on COUT, which also stays low, of 1.808 V and 398 ps at tt (1.614 V and 631 ps at ss).
 
-These are the adder bench's figures on the extracted cell. fa_1 moves by at most 3 mV on the same two transitions, and its largest pulse anywhere in the bench is 1.117 V for 149 ps at tt. The pulses end before fa_cx_1's worst changing edge, so they do not set its settling time at either corner, and the settled values are correct. They must be kept in mind if SUM or COUT ever reaches a clock, a reset or an asynchronous input. In a ripple chain CIN normally arrives well after A and B, and the pulse does not occur. Timing the CIN data path against H, which would remove them, is not tried yet.
+These are the adder bench's figures on the extracted cell. fa_1 moves by at most 3 mV on the same two transitions, and its largest pulse anywhere in the bench is 1.117 V for 149 ps at tt. The pulses end before fa_cx_1's worst changing edge, so they do not set its settling time at either corner, and the settled values are correct. They must be kept in mind if SUM or COUT ever reaches a clock, a reset or an asynchronous input. In a ripple chain CIN normally arrives well after A and B, and the pulse does not occur. One attempt timed the CIN data path against H: MN_CN at L = 0.30 um slows CN's fall, which both pulses follow. The SUM pulse fell to 1.764 V and 313 ps at tt (1.578 V and 498 ps at ss), but the cell grew to 27 sites, so it is not kept (the table under Figures).
 
 ## Layout in ubm_sh
 
