@@ -2,6 +2,8 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS ?=
+# ubm_dh holds the tap and fill cells so far; its logic cells come with the retargeter
+DH_CELLS ?= tap_1 fill_1 fill_2 fill_4 fill_8
 
 .PHONY: all venv build views test licon9 signoff check clean
 
@@ -18,6 +20,7 @@ venv: $(PY)
 # GDS, LEF, CDL and Verilog of every cell into build/
 build: $(PY)
 	$(PY) -m ubmorph build $(CELLS)
+	$(PY) -m ubmorph build $(DH_CELLS) --templates dh
 
 # copy the rebuilt LEF, CDL and Verilog over the committed views
 views: build

@@ -13,7 +13,7 @@ from ubmorph.rules import RuleError, load_rules
 from ubmorph.source import ROOT, SourceError, load_source
 from ubmorph.writers.cdl import write_cdl
 from ubmorph.writers.gds import write_gds
-from ubmorph.writers.lef import write_lef
+from ubmorph.writers.lef import write_lef, write_site_lef
 from ubmorph.writers.verilog import write_verilog
 
 VIEWS = ("lef", "cdl", "verilog")
@@ -50,6 +50,11 @@ def build(arguments):
     out = Path(arguments.out)
     for view in ("gds", *VIEWS):
         (out / view).mkdir(parents=True, exist_ok=True)
+    # a template on a site of its own gets that site's LEF beside its cells' LEFs
+    for template in arguments.templates:
+        tpl = rules.template(LIBRARY[template])
+        if tpl["site"] != "unithd":
+            write_site_lef(tpl, out / "lef" / f"{tpl['site']}_site.lef")
     for path in sources(arguments.cells):
         cell = load_source(path, rules)
         for template in arguments.templates:

@@ -804,7 +804,8 @@ def supply_pins(tpl, width, pins, labels, body=True):
         y = rail["y"]
         box = ("met1", 0.0, y - tpl["rail_met1"] / 2, width, y + tpl["rail_met1"] / 2)
         pins.setdefault(rail["net"], []).append(box)
-        if not any(label[1] == rail["net"] for label in labels):
+        # every rail piece carries its label, so that a net with two rails (VGND in ubm_dh) has both
+        if not any(label[1] == rail["net"] and label[3] == y for label in labels):
             labels.append(("met1", rail["net"], snap(min(0.23, width / 2)), y))
     if body:
         for net, y in tpl["body_labels"].items():
@@ -827,7 +828,10 @@ def build_spacer(cell, rules, template):
             for y0, y1 in taps[layer]:
                 fixed.append((layer, 0.0, y0, width, y1))
         for entry in cell.taps:
-            fixed.extend(tap_shapes(taps[entry["type"]], width, rules))
+            # a tap type may have more than one place in a template (ubm_dh has a p-tap at each VGND rail)
+            for key, tap in taps.items():
+                if key == entry["type"] or key.startswith(entry["type"] + "_"):
+                    fixed.extend(tap_shapes(tap, width, rules))
     report = {"raw_width": width, "width": width, "height": tpl["height"],
               "area": round(width * tpl["height"], 4), "transistors": 0, "met1_trunks": 0,
               "li1_trunks": 0, "met1_um": 0.0, "vias": 0, "doglegs": [], "critical": [],

@@ -2,7 +2,7 @@
 
 Ubmorph is a Python tool and standard-cell library for SKY130. Each cell is written once as a device list with a relative placement (cells/BASE.toml), and the tool places, routes and compacts it against the rule table (rules/sky130.toml) and writes GDS, LEF, CDL and a Verilog model. The layout is never hand drawn, and the CDL comes from the device list alone.
 
-We build two libraries from the same sources. ubm_sh uses a single-height template of 2.72 um on the kit's unithd site, so its cells abut sky130_fd_sc_hd. ubm_dh will use a double-height template of 5.44 um (VGND, VPWR, VGND) on our own ubm_dh site, into which a retargeter moves every single-height cell. The cells built so far are all in ubm_sh: the full adder ubm_sh__fa_cx_1 (doc/cells/fa_cx.md), the tap ubm_sh__tap_1 and the fillers ubm_sh__fill_1, ubm_sh__fill_2, ubm_sh__fill_4 and ubm_sh__fill_8.
+We build two libraries from the same sources. ubm_sh uses a single-height template of 2.72 um on the kit's unithd site, so its cells abut sky130_fd_sc_hd. ubm_dh will use a double-height template of 5.44 um (VGND, VPWR, VGND) on our own ubm_dh site, into which a retargeter moves every single-height cell. The cells built so far in ubm_sh are the full adder ubm_sh__fa_cx_1 (doc/cells/fa_cx.md), the tap ubm_sh__tap_1 and the fillers ubm_sh__fill_1, ubm_sh__fill_2, ubm_sh__fill_4 and ubm_sh__fill_8. In ubm_dh the tap ubm_dh__tap_1 (a p-tap at each VGND rail and one n-tap across the middle n-well) and the four fillers are built, and `make build` writes lef/ubm_dh_site.lef, the site LEF to read after the kit's technology LEF. The ubm_dh logic cells come with the retargeter.
 
 ## Setting up and running
 
