@@ -140,15 +140,25 @@ def read_waves(path):
     return columns
 
 
+def segments(times, values, start, stop):
+    """The wave's straight pieces inside [start, stop], as (t0, v0, t1, v1), cut by linear interpolation
+    where a piece runs past either end."""
+    first = max(1, bisect_left(times, start))
+    last = min(len(times), bisect_right(times, stop) + 1)
+    for index in range(first, last):
+        t0, t1 = max(times[index - 1], start), min(times[index], stop)
+        if t1 <= t0:
+            continue
+        v0 = values[index - 1] if t0 == times[index - 1] else value_at(times, values, t0)
+        v1 = values[index] if t1 == times[index] else value_at(times, values, t1)
+        yield t0, v0, t1, v1
+
+
 def crossings(times, values, level, start, stop):
     """Times in [start, stop) at which the wave crosses level, by linear interpolation, with their sense
     (+1 rising, -1 falling)."""
     found = []
-    first = max(1, bisect_left(times, start))
-    last = min(len(times), bisect_right(times, stop) + 1)
-    for index in range(first, last):
-        t0, t1 = times[index - 1], times[index]
-        v0, v1 = values[index - 1], values[index]
+    for t0, v0, t1, v1 in segments(times, values, start, stop):
         if (v0 - level) * (v1 - level) < 0 or (v1 == level and v0 != level):
             t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
             if start <= t < stop:
@@ -171,14 +181,7 @@ def value_at(times, values, t):
 def mean_power(times, currents, vdd, start, stop):
     """Average power over [start, stop) drawn from a supply at vdd whose source current is given in
     ngspice's sense (negative while it delivers), by the trapezoid rule."""
-    total = 0.0
-    for index in range(max(1, bisect_left(times, start)), min(len(times), bisect_right(times, stop) + 1)):
-        t0, t1 = max(times[index - 1], start), min(times[index], stop)
-        if t1 <= t0:
-            continue
-        i0 = value_at(times, currents, t0)
-        i1 = value_at(times, currents, t1)
-        total += (i0 + i1) / 2 * (t1 - t0)
+    total = sum((i0 + i1) / 2 * (t1 - t0) for t0, i0, t1, i1 in segments(times, currents, start, stop))
     return -vdd * total / (stop - start)
 
 
@@ -248,16 +251,9 @@ def figures(waves, tag, vdd, states=None, period=PERIOD):
                     worst_delay, delay_at = delay, f"{label} {name}"
             else:
                 rail = vdd * old
-                first = max(1, bisect_left(times, start))
-                last = min(len(times), bisect_right(times, stop) + 1)
-                height = max((abs(wave[k] - rail) for k in range(first, last) if start <= times[k] < stop),
-                             default=0.0)
-                width = 0.0
-                for k in range(first, last):
-                    t0, t1 = max(times[k - 1], start), min(times[k], stop)
-                    if t1 <= t0:
-                        continue
-                    v0, v1 = value_at(times, wave, t0), value_at(times, wave, t1)
+                height, width = 0.0, 0.0
+                for t0, v0, t1, v1 in segments(times, wave, start, stop):
+                    height = max(height, abs(v1 - rail))
                     past0, past1 = (v0 > half) != bool(old), (v1 > half) != bool(old)
                     if past0 and past1:
                         width += t1 - t0
