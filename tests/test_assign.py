@@ -1,8 +1,11 @@
 import json
 import os
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
+from ortools.sat.python import cp_model
 
 from ubmorph.layout import assign
 from ubmorph.layout.cell import Builder, build_layout
@@ -10,7 +13,8 @@ from ubmorph.layout.route import RouteError
 from ubmorph.rules import load_rules
 from ubmorph.source import load_source
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
 CACHE = os.environ.get("UBMORPH_CACHE")
 
 
@@ -66,7 +70,7 @@ def full_adder(rules, monkeypatch):
         monkeypatch.delenv("UBMORPH_CACHE")
     else:
         monkeypatch.setenv("UBMORPH_CACHE", CACHE)
-    return Builder(load_source(Path(__file__).parent.parent / "cells" / "fa_cx_1.toml", rules), rules)
+    return Builder(load_source(ROOT / "cells" / "fa_cx_1.toml", rules), rules)
 
 
 # VIA PADS
@@ -131,6 +135,146 @@ def test_pushes_add_up_to_the_compacted_width(rules, monkeypatch):
     assert sum(steps for gap, steps, layer, about in assigner.pushes) == sum(assigner.push.values())
 
 
+# VIAS IN THE MODEL
+
+class ModelBuilt(Exception):
+    pass
+
+
+def model_of(rules, path, monkeypatch):
+    """The assigner of one case with its model built and left unsolved, and every piece in the order
+    add_wire and build registered it, before merge() folds them."""
+    registered = []
+    piece = assign.Assigner.piece
+
+    def recording(self, column, layer, low, high, half, net, literal, kind):
+        registered.append(assign.Piece(column, layer, low, high, half, net, literal, kind))
+        piece(self, column, layer, low, high, half, net, literal, kind)
+
+    def build_only(self):
+        self.build()
+        raise ModelBuilt(self)
+
+    monkeypatch.setattr(assign.Assigner, "piece", recording)
+    monkeypatch.setattr(assign.Assigner, "solve", build_only)
+    with pytest.raises(ModelBuilt) as stopped:
+        Builder(load_source(path, rules), rules).build()
+    return stopped.value.args[0], registered
+
+
+def status_with(model, literals):
+    """Solver status of a copy of the model, without its objective, with every literal held true."""
+    copy = model.Clone()
+    copy.ClearObjective()
+    for literal in literals:
+        copy.Add(copy.GetBoolVarFromProtoIndex(literal.Index()) == 1)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    return solver.StatusName(solver.Solve(copy))
+
+
+def via_pairs(assigner):
+    """Every two mcon pieces in one column, other than one via of one net, with the gap between them."""
+    for column, pieces in sorted(assigner.pieces.items()):
+        vias = [piece for piece in pieces if piece.layer == "mcon"]
+        for index, first in enumerate(vias):
+            for second in vias[index + 1:]:
+                if first.net == second.net and abs(first.low - second.low) < 1e-9:
+                    continue
+                yield column, first, second, max(first.low, second.low) - min(first.high, second.high)
+
+
+@pytest.mark.parametrize("path", [CASES / "good_cycle.toml", CASES / "good_crossing.toml",
+                                  CASES / "good_nand2.toml", ROOT / "cells" / "fa_cx_1.toml"],
+                         ids=lambda path: path.stem)
+def test_every_met1_state_has_its_via(rules, monkeypatch, path):
+    assigner, registered = model_of(rules, path, monkeypatch)
+    half = rules.value("ct.1") / 2
+    vias = {}
+    for piece in registered:
+        if piece.layer == "mcon":
+            vias.setdefault(piece.literal.Index(), []).append(piece)
+
+    met1 = li1 = 0
+    for wire, option, states in assigner.wire_vars:
+        for terminal, choices in states:
+            for (track, layer, dropped, height, li, metal, via), literal in choices:
+                found = vias.get(literal.Index(), [])
+                if layer == "li1":
+                    assert found == [], f"{literal.Name()}: a via on an li1 state"
+                    li1 += 1
+                    continue
+                met1 += 1
+                assert len(found) == 1, f"{literal.Name()}: {len(found)} mcon pieces"
+                piece = found[0]
+                assert via is not None
+                assert (piece.column, piece.net) == (terminal.slot, wire.net), literal.Name()
+                assert (piece.low + piece.high) / 2 == pytest.approx(via, abs=1e-9), literal.Name()
+                assert piece.half == pytest.approx(half, abs=1e-9)
+                assert piece.high - piece.low == pytest.approx(2 * half, abs=1e-9)
+
+    # no via that belongs to no met1 state
+    assert met1 > 0 and li1 > 0
+    assert sum(len(found) for found in vias.values()) == met1
+
+
+@pytest.mark.parametrize("case", ["good_crossing", "good_cycle"])
+def test_vias_closer_than_ct2_exclude_each_other(rules, monkeypatch, case):
+    assigner, _ = model_of(rules, CASES / f"{case}.toml", monkeypatch)
+    space = rules.value("ct.2")
+    checked = 0
+    for column, first, second, gap in via_pairs(assigner):
+        if gap >= space - 1e-9:
+            continue
+        status = status_with(assigner.model, [first.literal, second.literal])
+        assert status == "INFEASIBLE", (f"column {column}: vias of {first.net} at {first.low:.3f} um and "
+                                        f"{second.net} at {second.low:.3f} um, {gap:.3f} um apart, {status}")
+        checked += 1
+    assert checked > 0
+
+
+def test_nearest_vias_at_ct2_or_more_are_allowed(rules, monkeypatch):
+    assigner, _ = model_of(rules, CASES / "good_crossing.toml", monkeypatch)
+    space = rules.value("ct.2")
+    apart = [(gap, first, second) for column, first, second, gap in via_pairs(assigner) if gap >= space - 1e-9]
+    gap, first, second = min(apart, key=lambda item: item[0])
+
+    # two grid steps past ct.2 in the output column
+    assert gap == pytest.approx(space + 2 * rules.grid, abs=1e-9)
+    assert status_with(assigner.model, [first.literal, second.literal]) in ("OPTIMAL", "FEASIBLE")
+
+
+@pytest.mark.parametrize("nets", [("A", "B"), ("A", "A")])
+@pytest.mark.parametrize("steps, status", [(-1, "INFEASIBLE"), (0, "OPTIMAL"), (1, "OPTIMAL")])
+def test_via_spacing_limit(rules, nets, steps, status):
+    space = rules.value("ct.2")
+    half = rules.value("ct.1") / 2
+    geometry = SimpleNamespace(li_space=rules.value("li.3"), m1_space=rules.value("m1.2"), via_space=space)
+    assigner = assign.Assigner(None, geometry, {}, {}, {}, [], [])
+    model = assigner.model
+    first, second = model.NewBoolVar("first"), model.NewBoolVar("second")
+    low = 1.0 + 2 * half + space + steps * rules.grid
+    assigner.piece(0, "mcon", 1.0, 1.0 + 2 * half, half, nets[0], first, "via")
+    assigner.piece(0, "mcon", low, low + 2 * half, half, nets[1], second, "via")
+    assigner.same_column()
+    assert status_with(model, [first, second]) == status
+
+
+@pytest.mark.parametrize("nets, status", [(("A", "A"), "OPTIMAL"), (("A", "B"), "INFEASIBLE")])
+def test_one_via_of_one_net(rules, nets, status):
+    half = rules.value("ct.1") / 2
+    geometry = SimpleNamespace(li_space=rules.value("li.3"), m1_space=rules.value("m1.2"),
+                               via_space=rules.value("ct.2"))
+    assigner = assign.Assigner(None, geometry, {}, {}, {}, [], [])
+    model = assigner.model
+    first, second = model.NewBoolVar("first"), model.NewBoolVar("second")
+    for net, literal in zip(nets, (first, second)):
+        assigner.piece(0, "mcon", 1.0, 1.0 + 2 * half, half, net, literal, "via")
+    assigner.same_column()
+    assert status_with(model, [first, second]) == status
+
+
 # NO SOLUTION
 
 def test_too_many_crossing_nets_has_no_assignment(rules):
@@ -172,3 +316,25 @@ def test_unwritable_cache_still_builds(rules, tmp_path, monkeypatch):
     layout = build_layout(load_source(CASES / "good_cycle.toml", rules), rules)
     assert layout.width > 0
     assert assign.Stored.folder().parent == blocker
+
+
+# SOLVE LOG
+
+def test_solve_logs_its_start_and_end(rules, tmp_path, monkeypatch, capsys):
+    build_layout(load_source(CASES / "good_cycle.toml", rules), rules)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2, lines
+    start = re.fullmatch(r"ubm_sh__good_cycle: solving the channel assignment, 2 nets, "
+                         r"(\d+) variables, (\d+) constraints", lines[0])
+    assert start, lines[0]
+    assert re.fullmatch(r"ubm_sh__good_cycle: OPTIMAL in \d+\.\d s", lines[1]), lines[1]
+
+    # a second build reads the solution its first build stored, and says nothing
+    build_layout(load_source(CASES / "good_cycle.toml", rules), rules)
+    assert capsys.readouterr().out == ""
+    path, = stored(tmp_path)
+    assert len(json.loads(path.read_text())["values"]) == int(start[1])
+
+    assigner, _ = model_of(rules, CASES / "good_cycle.toml", monkeypatch)
+    proto = assigner.model.Proto()
+    assert (len(proto.variables), len(proto.constraints)) == (int(start[1]), int(start[2]))

@@ -28,6 +28,38 @@ def parse(text):
     return header, devices
 
 
+def expected_terminals(cell, template):
+    """(d, g, s, b) of every device line by name, from the source devices: a stack in series through its
+    internal nets (NAME_s for two, NAME_s1 and up for more), and every finger on the nets of its level."""
+    expected = {}
+    for device in cell.devices:
+        size = device.sizes[template]
+        if size.stack == 1:
+            inner = []
+        elif size.stack == 2:
+            inner = [f"{device.name}_s"]
+        else:
+            inner = [f"{device.name}_s{index}" for index in range(1, size.stack)]
+        chain = [device.d, *inner, device.s]
+        for level in range(size.stack):
+            name = device.name if size.stack == 1 else f"{device.name}_{'abcdefgh'[level]}"
+            fingers = [name] if size.nf == 1 else [f"{name}_f{index}" for index in range(size.nf)]
+            for finger in fingers:
+                expected[f"M{finger}"] = (chain[level], device.g, chain[level + 1], device.b)
+    return expected
+
+
+def terminal_mismatches(devices, expected):
+    """Device lines whose terminals differ from the source, that appear twice or not in the source, and
+    source devices with no line."""
+    names = [device["name"] for device in devices]
+    found = {device["name"] for device in devices
+             if names.count(device["name"]) > 1
+             or expected.get(device["name"]) != tuple(device[terminal] for terminal in "dgsb")}
+    found |= set(expected) - set(names)
+    return sorted(found)
+
+
 def inverter(tmp_path, old, new):
     text = (CASES / "good_inv.toml").read_text()
     assert old in text
@@ -58,6 +90,36 @@ def test_full_adder(rules, tmp_path):
         source = cell.device(device["name"][1:])
         assert device["model"] == source.type
         assert (device["m"], device["w"], device["l"]) == ("1", number(source.sizes["sh"].w), "0.15")
+    assert terminal_mismatches(devices, expected_terminals(cell, "sh")) == []
+
+
+def swap(line, first, second):
+    fields = line.split()
+    fields[first], fields[second] = fields[second], fields[first]
+    return " ".join(fields)
+
+
+# each edit changes the first device line whose gate and source differ
+EDITS = {
+    "gate and source swapped": lambda line: [swap(line, 2, 3)],
+    "drain and source swapped": lambda line: [swap(line, 1, 3)],
+    "body left out": lambda line: [" ".join(field for index, field in enumerate(line.split()) if index != 4)],
+    "line left out": lambda line: [],
+    "line written twice": lambda line: [line, line],
+}
+
+
+@pytest.mark.parametrize("edit", EDITS)
+def test_full_adder_terminal_fault_is_reported(rules, edit):
+    cell = load_source(ROOT / "cells" / "fa_cx_1.toml", rules)
+    lines = cdl_text(cell, "ubm_sh", "sh").splitlines()
+    index = next(index for index, line in enumerate(lines)
+                 if line.startswith("M") and line.split()[2] != line.split()[3])
+    name = lines[index].split()[0]
+    edited = "\n".join(lines[:index] + EDITS[edit](lines[index]) + lines[index + 1:])
+
+    _, devices = parse(edited)
+    assert terminal_mismatches(devices, expected_terminals(cell, "sh")) == [name]
 
 
 # STACKS AND FINGERS
@@ -75,6 +137,7 @@ def test_stack_writes_series_devices(rules, tmp_path):
     assert {device["w"] for device in stack} == {"0.65"}
     internal = {device[terminal] for device in stack for terminal in "ds"} - {"Y", "VGND"}
     assert internal == {"MN1_s"}
+    assert terminal_mismatches(devices, expected_terminals(load_source(path, rules), "sh")) == []
 
 
 def test_fingers_write_parallel_devices(rules):
@@ -86,6 +149,7 @@ def test_fingers_write_parallel_devices(rules):
     for device in fingers:
         assert (device["d"], device["g"], device["s"], device["b"]) == ("Y", "A", "VPWR", "VPB")
         assert device["w"] == "0.5"
+    assert terminal_mismatches(devices, expected_terminals(cell, "dh")) == []
 
 
 def test_stacked_fingers_share_internal_net(rules, tmp_path):
@@ -94,6 +158,7 @@ def test_stacked_fingers_share_internal_net(rules, tmp_path):
     _, devices = parse(cdl_text(load_source(path, rules), "ubm_sh", "sh"))
     names = [device["name"] for device in devices if device["model"] == "nfet_01v8"]
     assert names == ["MMN1_a_f0", "MMN1_a_f1", "MMN1_b_f0", "MMN1_b_f1"]
+    assert terminal_mismatches(devices, expected_terminals(load_source(path, rules), "sh")) == []
 
 
 # TAP AND FILL

@@ -25,7 +25,11 @@ def test_route_error_is_one_line(tmp_path):
     stale_views(tmp_path, "ubm_sh__bad_route")
     result = run("build", str(CASES / "bad_route.toml"), "--out", str(tmp_path))
     assert result.returncode == 1
-    assert result.stdout == ""
+    # the solve's own start and end lines, and nothing of a built cell
+    lines = result.stdout.splitlines()
+    assert len(lines) == 2, result.stdout
+    assert lines[0].startswith("ubm_sh__bad_route: solving the channel assignment")
+    assert lines[1].startswith("ubm_sh__bad_route: INFEASIBLE in ")
     lines = result.stderr.splitlines()
     assert len(lines) == 1
     assert lines[0].startswith("ubmorph: ubm_sh__bad_route: route: the channel assignment has no solution")

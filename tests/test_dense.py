@@ -1,3 +1,5 @@
+import itertools
+import math
 from pathlib import Path
 
 import pytest
@@ -6,6 +8,7 @@ from ubmorph.layout.cell import Builder, build_layout
 from ubmorph.layout.compact import Shape
 from ubmorph.rules import load_rules
 from ubmorph.source import load_source
+from ubmorph.writers.gds import gds_cell
 
 CASES = Path(__file__).parent / "cases"
 
@@ -34,7 +37,7 @@ def two_gates(rules, case):
 def test_staggered_contacts_at_contacted_pitch(rules):
     layout, gates, contacts = two_gates(rules, "good_inv2.toml")
 
-    # contacts two heights apart under one npc box, so no npc.1 arc parts them
+    # contacts two heights apart under one npc box, so no npc.2 arc parts them
     assert round(abs(contacts[1].y0 - contacts[0].y0), 4) >= 0.48
     boxes = [box for box in layout.fixed if box[0] == "npc"]
     assert len(boxes) == 1
@@ -85,3 +88,67 @@ def test_single_contact_height_where_the_channel_is_short(rules, case, single):
     for line, expected in zip(lines, single):
         assert expected in line
         assert "under channel.staggered 1.075 um" in line
+
+
+# NPC BOXES
+
+def rectangle_gap(first, second):
+    """Euclidean clearance of two rectangles (x0, y0, x1, y1), zero where they touch or overlap."""
+    dx = max(first[0], second[0]) - min(first[2], second[2])
+    dy = max(first[1], second[1]) - min(first[3], second[3])
+    return math.hypot(max(dx, 0.0), max(dy, 0.0))
+
+
+def drawn_npc(layout, rules):
+    """The npc rectangles of the cell as the GDS writer draws them."""
+    layer, datatype = rules.layer("npc")
+    boxes = []
+    for polygon in gds_cell(layout, rules).polygons:
+        if (polygon.layer, polygon.datatype) != (layer, datatype):
+            continue
+        assert len(polygon.points) == 4
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        boxes.append(tuple(round(value, 4) for value in (x0, y0, x1, y1)))
+    return boxes
+
+
+@pytest.mark.parametrize("first, second, gap", [
+    ((0.0, 0.0, 0.37, 0.37), (0.64, 0.1, 1.01, 0.47), 0.27),       # side by side, overlapping in y
+    ((0.64, 0.1, 1.01, 0.47), (0.0, 0.0, 0.37, 0.37), 0.27),       # the same pair in the other order
+    ((0.0, 0.0, 0.37, 0.37), (0.635, 0.1, 1.005, 0.47), 0.265),    # one step closer
+    ((0.0, 0.0, 0.37, 0.37), (0.52, 0.595, 0.89, 0.965), 0.2704),  # corner to corner, 0.15 and 0.225 apart
+    ((0.0, 0.0, 0.37, 0.37), (0.37, 0.5, 0.74, 0.87), 0.13),       # edges in line in x
+    ((0.0, 0.0, 0.37, 0.37), (0.2, 0.2, 0.6, 0.6), 0.0),           # overlapping
+])
+def test_rectangle_gap(first, second, gap):
+    assert round(rectangle_gap(first, second), 4) == gap
+
+
+def test_npc_box_corner_keeps_npc2(rules):
+    layout = build_layout(load_source(CASES / "npc_corner.toml", rules), rules)
+    boxes = drawn_npc(layout, rules)
+    contacts = [shape for shape in layout.shapes if shape.layer == "licon" and shape.name.startswith("pc")]
+
+    # one box over the C contact and the first B contact, the second B contact alone beside it, level
+    # with the box but above the contact at the box's right edge
+    assert len(contacts) == 3
+    held = sorted(sum(1 for contact in contacts if box[0] <= contact.x0 and contact.x1 <= box[2]) for box in boxes)
+    assert held == [1, 2]
+    merged, single = sorted(boxes, key=lambda box: box[0])
+    assert merged[1] < single[3] and single[1] < merged[3]
+
+    space = rules.value("npc.2")
+    for first, second in itertools.combinations(boxes, 2):
+        assert rectangle_gap(first, second) >= space - 1e-9, f"npc {first} and {second} closer than npc.2"
+
+
+def test_npc_box_takes_the_arcs_of_its_contacts(rules):
+    builder = Builder(load_source(CASES / "npc_corner.toml", rules), rules)
+    builder.build()
+    spaced = {(arc.tail.rsplit(".", 1)[0], arc.head.rsplit(".", 1)[0]): arc.steps
+              for arc in builder.graph.arcs if arc.rule == "npc.2"}
+
+    # the box overlaps the lone contact in y, so it keeps the whole rule in x, and its contacts keep none
+    merged, single = builder.npc_boxes
+    assert len(builder.npc_merged) == 2 and single.name not in builder.npc_merged
+    assert spaced == {(merged.name, single.name): builder.step("npc.2")}

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -108,7 +109,7 @@ class Assigner:
     the assignment with the least sum.
     """
 
-    def __init__(self, channel, geometry, columns, heights, decompositions, fixed, lone):
+    def __init__(self, channel, geometry, columns, heights, decompositions, fixed, lone, label="cell"):
         """channel: a route.Channel for branch and drop shapes; columns: centre x of every slot;
         heights: gate slot -> candidate poly contact heights; decompositions: net -> list of wire lists;
         fixed: terminals that need no trunk (strips to the rails); lone: lone gate terminals."""
@@ -119,6 +120,7 @@ class Assigner:
         self.decompositions = decompositions
         self.fixed = fixed
         self.lone = lone
+        self.label = label
         self.model = cp_model.CpModel()
         self.pieces = {}
         self.trunks = []
@@ -462,7 +464,12 @@ class Assigner:
         key = hashlib.sha256((str(self.model.Proto()) + str(solver.parameters)).encode()).hexdigest()
         solution = Stored.load(key, len(self.model.Proto().variables))
         if solution is None:
+            proto = self.model.Proto()
+            print(f"{self.label}: solving the channel assignment, {len(self.decompositions)} nets, "
+                  f"{len(proto.variables)} variables, {len(proto.constraints)} constraints", flush=True)
+            start = time.monotonic()
             status = solver.Solve(self.model)
+            print(f"{self.label}: {solver.StatusName(status)} in {time.monotonic() - start:.1f} s", flush=True)
             if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
                 raise RouteError(f"the channel assignment has no solution ({solver.StatusName(status)}) "
                                  f"within {WORK_LIMIT:g} units of solver work")

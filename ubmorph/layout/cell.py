@@ -11,7 +11,7 @@ LIBRARY = {"sh": "ubm_sh", "dh": "ubm_dh"}
 
 # same-layer spacing of each compacted layer; half of it keeps every shape from the cell edge
 SPACING = {"diff": "difftap.3", "poly": "poly.2", "licon": "licon.2", "li1": "li.3", "mcon": "ct.2",
-           "met1": "m1.2", "npc": "npc.1"}
+           "met1": "m1.2", "npc": "npc.2"}
 
 
 @dataclass
@@ -250,7 +250,7 @@ class Builder:
         channel = Channel(tracks, channel.spacing, channel.via_pad, channel.wire_half, channel.limit_low,
                           channel.limit_high, channel.max_jog, channel.pad_half, channel.metal)
         self.channel = channel
-        assigner = Assigner(channel, geometry, columns, heights, decompositions, rest, lone)
+        assigner = Assigner(channel, geometry, columns, heights, decompositions, rest, lone, label=self.name)
         wires, chosen = assigner.solve()
         self.assigner = assigner
         self.pad_heights = chosen
@@ -503,10 +503,10 @@ class Builder:
         # the li1 pad takes its li.5 overhang in y, so that it stays one contact wide beside the strips
         graph.tie(li.left, contact.left, 0, "li.5", "li1 over poly contact")
         graph.tie(contact.right, li.right, 0, "li.5", "li1 over poly contact")
-        npc = self.shape(f"npc{number}", "npc", net, pad_y - licon / 2 - rule("npc.enclosure"),
-                         top_y + licon / 2 + rule("npc.enclosure"), (number, number))
-        graph.tie(npc.left, contact.left, self.step("npc.enclosure"), "npc.enclosure", "npc over poly contact")
-        graph.tie(contact.right, npc.right, self.step("npc.enclosure"), "npc.enclosure", "npc over poly contact")
+        npc = self.shape(f"npc{number}", "npc", net, pad_y - licon / 2 - rule("licon.15"),
+                         top_y + licon / 2 + rule("licon.15"), (number, number))
+        graph.tie(npc.left, contact.left, self.step("licon.15"), "licon.15", "npc over poly contact")
+        graph.tie(contact.right, npc.right, self.step("licon.15"), "licon.15", "npc over poly contact")
         self.li1[key] = li
         self.pin_shapes.setdefault(net, []).append(li)
 
@@ -568,6 +568,8 @@ class Builder:
         for layer, name in SPACING.items():
             distance = self.step(name)
             group = by_layer.get(layer, [])
+            if layer == "npc":
+                group = [shape for shape in group if shape.name not in self.npc_merged]
             for first in group:
                 for second in group:
                     if first is second:
@@ -576,8 +578,6 @@ class Builder:
                     if gap >= distance:
                         continue
                     if first.span[1] < second.span[0]:
-                        if layer == "npc" and (first.name, second.name) in self.npc_merged:
-                            continue
                         reach = diagonal_steps(distance, gap) if gap > 0 else distance
                         self.graph.space(first, second, reach, name)
                     elif second.span[1] < first.span[0]:
@@ -612,12 +612,16 @@ class Builder:
     # NPC
     def npc_runs(self):
         """Neighbouring poly contacts share one npc box while that box keeps npc.4 from every diffusion
-        under it, so staggered contacts get no npc.1 arc between them."""
-        shapes = sorted((shape for shape in self.graph.shapes.values() if shape.layer == "npc"),
+        under it, so staggered contacts get no npc.2 arc between them.
+
+        The box of a run is a shape of its own and takes the npc.2 arcs for its contacts, because its corner
+        reaches the height of one contact at the column of another.
+        """
+        graph = self.graph
+        shapes = sorted((shape for shape in graph.shapes.values() if shape.layer == "npc"),
                         key=lambda shape: shape.span[0])
         margin = self.rule("npc.gate")
         self.npc_chains = []
-        self.npc_merged = set()
         for shape in shapes:
             chain = self.npc_chains[-1] if self.npc_chains else None
             if chain is not None:
@@ -632,10 +636,26 @@ class Builder:
                         if row == "p" and (self.pdiff_edge - width) - high < margin - 1e-9:
                             clear = False
                 if clear:
-                    self.npc_merged.update((item.name, shape.name) for item in chain)
                     chain.append(shape)
                     continue
             self.npc_chains.append([shape])
+
+        # one box shape per run of two or more
+        self.npc_merged = set()
+        self.npc_boxes = []
+        for chain in self.npc_chains:
+            if len(chain) == 1:
+                self.npc_boxes.append(chain[0])
+                continue
+            first, last = chain[0], chain[-1]
+            box = self.shape("npcbox", "npc", None, min(item.y0 for item in chain), max(item.y1 for item in chain),
+                             (first.span[0], last.span[1]))
+            graph.tie(box.left, first.left, 0, "licon.15", "npc box over a run of poly contacts")
+            graph.tie(last.right, box.right, 0, "licon.15", "npc box over a run of poly contacts")
+            for item in chain[1:-1]:
+                graph.enclose(box, item, 0, "licon.15")
+            self.npc_merged.update(item.name for item in chain)
+            self.npc_boxes.append(box)
 
     # PSDM
     def implant(self):
@@ -734,9 +754,8 @@ def build_layout(cell, rules, template="sh"):
     tpl = builder.template
     shapes = [shape for shape in builder.graph.shapes.values() if shape.x1 > shape.x0 or shape.layer != "psdm"]
     fixed = [shape for shape in template_shapes(tpl, width, rules) if shape[0] != "psdm"]
-    for chain in builder.npc_chains:
-        box = [min(shape.x0 for shape in chain), min(shape.y0 for shape in chain),
-               max(shape.x1 for shape in chain), max(shape.y1 for shape in chain)]
+    for npc in builder.npc_boxes:
+        box = [npc.x0, npc.y0, npc.x1, npc.y1]
         for shape in shapes:
             if shape.layer != "diff":
                 continue
