@@ -5,7 +5,10 @@ CELLS ?=
 # ubm_dh holds the tap and fill cells so far; its logic cells come with the retargeter
 DH_CELLS ?= tap_1 fill_1 fill_2 fill_4 fill_8
 
-.PHONY: all venv build views test licon9 signoff check clean
+.PHONY: all venv build views test kitrules signoff check clean
+
+# runs a part and prints its time, keeping its exit status
+timed = start=$$(date +%s); $(1); status=$$?; echo "part $@: $$(( $$(date +%s) - start )) s"; exit $$status
 
 all: build
 
@@ -19,24 +22,23 @@ venv: $(PY)
 
 # GDS, LEF, CDL and Verilog of every cell into build/
 build: $(PY)
-	$(PY) -m ubmorph build $(CELLS)
-	$(PY) -m ubmorph build $(DH_CELLS) --templates dh
+	@$(call timed,$(PY) -m ubmorph build $(CELLS) && $(PY) -m ubmorph build $(DH_CELLS) --templates dh)
 
 # copy the rebuilt LEF, CDL and Verilog over the committed views
 views: build
 	$(PY) -m ubmorph views
 
 test: $(PY)
-	$(PY) -m pytest -q
+	@$(call timed,$(PY) -m pytest -q)
 
-# poly contacts against psdm, a kit rule that neither signoff deck checks
-licon9: build
-	$(PY) -m ubmorph licon9 build/gds/*.gds
+# kit rules that the signoff decks do not code as written (licon.9, licon.15)
+kitrules: build
+	@$(call timed,$(PY) -m ubmorph kitrules build/gds/*.gds)
 
 signoff: build
-	signoff run signoff/ubmorph.toml
+	@$(call timed,signoff run signoff/ubmorph.toml)
 
-check: test licon9 signoff
+check: test kitrules signoff
 
 clean:
 	rm -rf build

@@ -55,10 +55,10 @@ def test_good_source_builds(tmp_path):
         assert (tmp_path / view / f"ubm_sh__good_inv{suffix}").is_file()
 
 
-# LICON.9 COMMAND
+# KIT-RULE COMMAND
 
 @pytest.mark.parametrize("arguments, status", [([], 1), (["nothing.gds"], 1)])
-def test_licon9_without_gds_fails(tmp_path, arguments, status):
-    result = run("licon9", *[str(tmp_path / name) for name in arguments])
+def test_kitrules_without_gds_fails(tmp_path, arguments, status):
+    result = run("kitrules", *[str(tmp_path / name) for name in arguments])
     assert result.returncode == status
     assert "FAIL" in result.stdout.splitlines()[-1]

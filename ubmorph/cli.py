@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from ubmorph import licon9
+from ubmorph import kitrules
 from ubmorph.layout.cell import LIBRARY, build_layout
 from ubmorph.layout.compact import CompactionError
 from ubmorph.layout.place import PlaceError
@@ -91,8 +91,8 @@ def views(arguments):
             print(f"{view}/{built.name}")
 
 
-def check_licon9(arguments):
-    return licon9.main(arguments.gds)
+def check_kit_rules(arguments):
+    return kitrules.main(arguments.gds)
 
 
 def main(argv=None):
@@ -107,9 +107,9 @@ def main(argv=None):
     command = commands.add_parser("views", help="copy built LEF, CDL and Verilog into the committed folders")
     command.add_argument("--out", default=str(ROOT / "build"))
     command.set_defaults(run=views)
-    command = commands.add_parser("licon9", help="poly contacts against psdm in built GDS files")
+    command = commands.add_parser("kitrules", help="kit rules that the signoff decks do not code, in built GDS files")
     command.add_argument("gds", nargs="*")
-    command.set_defaults(run=check_licon9)
+    command.set_defaults(run=check_kit_rules)
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)

@@ -1,0 +1,11 @@
+about = "poly contact with npc over its left half only"
+
+[rectangles]
+poly = [[0.0, 0.0, 0.33, 0.27]]
+licon = [[0.08, 0.05, 0.25, 0.22]]
+npc = [[-0.02, -0.05, 0.165, 0.32]]
+psdm = [[-0.2, 0.6, 1.0, 1.0]]
+
+[[finding]]
+at = [0.165, 0.135]
+cover = "partial"

@@ -58,3 +58,32 @@ net = "VGND"
 type = "ntap"                   # in the n-well, on the VPWR rail
 net = "VPWR"
 ```
+
+## Kit rules we check ourselves
+
+Signoff runs the KLayout and Magic decks on every built cell, but two kit rules are not coded by those decks as the kit writes them. We check both on the built GDS with `ubmorph kitrules`, which `make check` runs before signoff.
+
+| rule | value | what is checked | why the decks miss it |
+|---|---|---|---|
+| licon.9 | 0.110 um | every poly contact keeps this distance from psdm, measured to the nearest psdm edge or corner | the KLayout deck does not code it, and Magic checks poly contact to p diffusion instead of psdm |
+| licon.15 | 0.100 um | the union of npc (95/20) contains every poly contact grown by this value on each side | the KLayout deck does not code it, and Magic did not flag a cell whose npc enclosure was lowered to 0.095 um |
+
+A poly contact is a licon over poly that is over neither diffusion nor tap. The values are read from rules/sky130.toml. Our GDS writer draws one npc box over a run of neighbouring contacts, so the enclosure is measured against the merged npc and not against any single box.
+
+To run it on a build:
+
+```sh
+make kitrules
+.venv/bin/python -m ubmorph kitrules build/gds/*.gds
+```
+
+The command prints one line for each finding, with the cell, the contact centre and the distance or least enclosure (rounded down to the nm). A contact with no npc over it, or one that reaches outside npc, is reported as such. A verdict line for each rule then gives the counts of GDS files, poly contacts, findings and errors, and the exit status is 1 on any finding or error.
+
+The check fails rather than passes when it cannot measure:
+
+- a GDS file is missing, unreadable or holds no cell;
+- a cell has no psdm, for licon.9;
+- a cell has poly contacts and no npc, for licon.15;
+- a licon is not a rectangle, or psdm or npc is off the grid or not Manhattan.
+
+A cell with no poly contact needs no npc, so the fill and tap cells pass licon.15 with nothing to check. When no file in a run has a poly contact, the verdict lines say there was nothing to check.
