@@ -11,30 +11,32 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-LIBRARY = "ubm_sh"
-HEIGHT = 2.72
+LIBRARY = {"sh": "ubm_sh", "dh": "ubm_dh"}
+HEIGHT = 2.72                     # ubm_sh, and the VPWR rail of ubm_dh
 EPSILON = 1e-4                    # GDS coordinates come back on a 5 nm database grid as floats
 
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
+LI1_LABEL = (67, 5)
+LI1_PIN = (67, 16)
 MCON = (67, 44)
 MET1 = (68, 20)
 
 
-def build(project, out, cell):
-    """Builds one cell with the package, rules and cells found under project."""
+def build(project, out, cell, template="sh"):
+    """Builds one cell in one template with the package, rules and cells found under project."""
     environment = dict(os.environ, PYTHONPATH=str(project))
     probe = subprocess.run([sys.executable, "-c", "import ubmorph.source as s; print(s.ROOT)"],
                            cwd=project, env=environment, capture_output=True, text=True)
     assert probe.returncode == 0, probe.stderr
     assert Path(probe.stdout.strip()) == project
 
-    result = subprocess.run([sys.executable, "-m", "ubmorph", "build", cell, "--out", str(out)],
-                            cwd=project, env=environment, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "ubmorph", "build", cell, "--templates", template,
+                             "--out", str(out)], cwd=project, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    path = out / "gds" / f"{LIBRARY}__{cell}.gds"
+    path = out / "gds" / f"{LIBRARY[template]}__{cell}.gds"
     assert path.exists()
     return path
 
@@ -100,9 +102,41 @@ def upper_licons(path, under, x=None):
 
 
 def label_x(path, text):
-    origins = [label.origin for label in read_cell(path).labels if label.text == text]
+    return label_point(path, text)[0]
+
+
+def label_point(path, text, layer=None):
+    origins = [label.origin for label in read_cell(path).labels
+               if label.text == text and (layer is None or (label.layer, label.texttype) == layer)]
     assert origins, f"{path.name} has no label {text}"
-    return origins[0][0]
+    return origins[0]
+
+
+def tap_licons(path, pick):
+    """licons inside the tap that pick chooses from every tap of the cell."""
+    found = boxes(path)
+    tap = pick(found[TAP])
+    return [licon for licon in found.get(LICON, []) if inside(licon, tap)]
+
+
+def lowest(taps):
+    return min(taps, key=lambda box: box[1])
+
+
+def across_vpwr(taps):
+    crossing = [box for box in taps if box[1] < HEIGHT < box[3]]
+    assert len(crossing) == 1
+    return crossing[0]
+
+
+def holding(pins, point):
+    x, y = point
+    return [pin for pin in pins
+            if pin[0] - EPSILON <= x <= pin[2] + EPSILON and pin[1] - EPSILON <= y <= pin[3] + EPSILON]
+
+
+def replaced(entries, old, new):
+    return [new if entry == old else entry for entry in entries]
 
 
 # CHECKS PER FAULT
@@ -142,19 +176,52 @@ def check_dropped_ntap_contact(clean, patched):
     assert len(upper_licons(patched, TAP)) == len(before) - 1
 
 
-# patch -> (cell it builds, check)
+def check_dropped_lower_ptap_contact(clean, patched):
+    assert sorted(boxes(patched)[TAP]) == sorted(boxes(clean)[TAP])
+    before = tap_licons(clean, lowest)
+    assert before
+    assert len(tap_licons(patched, lowest)) < len(before)
+    assert len(boxes(patched)[LICON]) == len(boxes(clean)[LICON]) - len(before)
+
+
+def check_dropped_middle_ntap_contacts(clean, patched):
+    assert sorted(boxes(patched)[TAP]) == sorted(boxes(clean)[TAP])
+    before = tap_licons(clean, across_vpwr)
+    assert before
+    assert tap_licons(patched, across_vpwr) == []
+    assert len(boxes(patched)[LICON]) == len(boxes(clean)[LICON]) - len(before)
+
+
+def check_moved_sum_pin(clean, patched):
+    # SUM's pin label is left where it was, over a pin shape that is gone
+    total = boxes(clean)[LI1_PIN]
+    sum_pin = holding(total, label_point(clean, "SUM", LI1_LABEL))
+    cout_pin = holding(total, label_point(clean, "COUT", LI1_LABEL))
+    assert len(sum_pin) == 1 and len(cout_pin) == 1 and sum_pin != cout_pin
+
+    moved = boxes(patched)[LI1_PIN]
+    assert label_point(patched, "SUM", LI1_LABEL) == label_point(clean, "SUM", LI1_LABEL)
+    assert holding(moved, label_point(patched, "SUM", LI1_LABEL)) == []
+    assert sorted(moved) == sorted(replaced(total, sum_pin[0], cout_pin[0]))
+
+
+# patch -> (template, cell it builds, check)
 CHECKS = {
-    "compactor_contact_to_gate.patch": ("fa_cx_1", check_contact_to_gate),
-    "router_drops_via.patch": ("fa_cx_1", check_dropped_via),
-    "gds_drops_sum_contact.patch": ("fa_cx_1", check_dropped_sum_contact),
-    "tap_drops_ntap_contact.patch": ("tap_1", check_dropped_ntap_contact),
+    "compactor_contact_to_gate.patch": ("sh", "fa_cx_1", check_contact_to_gate),
+    "router_drops_via.patch": ("sh", "fa_cx_1", check_dropped_via),
+    "gds_drops_sum_contact.patch": ("sh", "fa_cx_1", check_dropped_sum_contact),
+    "tap_drops_ntap_contact.patch": ("sh", "tap_1", check_dropped_ntap_contact),
+    "dh_tap_drops_ptap_contact.patch": ("dh", "tap_1", check_dropped_lower_ptap_contact),
+    "dh_tap_drops_ntap_contacts.patch": ("dh", "tap_1", check_dropped_middle_ntap_contacts),
+    "gds_moves_sum_pin.patch": ("sh", "fa_cx_1", check_moved_sum_pin),
 }
 
 
 @pytest.fixture(scope="module")
 def clean_gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("clean")
-    return {cell: build(ROOT, out, cell) for cell in sorted({cell for cell, check in CHECKS.values()})}
+    built = sorted({(template, cell) for template, cell, check in CHECKS.values()})
+    return {(template, cell): build(ROOT, out, cell, template) for template, cell in built}
 
 
 def test_every_patch_has_a_check():
@@ -183,6 +250,6 @@ def test_fault_shows_in_gds(clean_gds, tmp_path, name):
                              cwd=project, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    cell, check = CHECKS[name]
-    patched_gds = build(project, tmp_path / "build", cell)
-    check(clean_gds[cell], patched_gds)
+    template, cell, check = CHECKS[name]
+    patched_gds = build(project, tmp_path / "build", cell, template)
+    check(clean_gds[template, cell], patched_gds)
