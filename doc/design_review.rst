@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once, before any design work, and the findings are listed in the design review of the architecture. The architecture already carries each fix. This table holds every finding with the fix we made, the test or run that covers it and where it stands in the project. The status is that of the first build step, in which the rule table, the generator and its writers build fa_cx_1, tap_1 and the fill cells in ubm_sh and take them through layout sign-off in CI.
+The plan was reviewed once, before any design work, and the findings are listed in the design review of the architecture. The architecture already carries each fix. This table holds every finding with the fix we made, the test or run that covers it and where it stands in the project. The status is that of the present main: fa_cx_1, tap_1 and the fill cells are built in ubm_sh, tap_1 and the fill cells in ubm_dh, and the adder bench runs on the ubm_sh adder.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The plan was reviewed once, before any design work, and the findings are listed 
      - high
      - flow.tcl takes the met1 followpins from the unithd rows alone (or draws met1 straps at a pitch of 5.44 um) and stops before placement when a VPWR and a VGND met1 shape overlap.
      - signoff's routed check on the block, and a flow test in which a floorplan with a planted overlap must stop.
-     - Not built yet. flow.tcl and the routed block come with build step 3.
+     - Not built yet. flow.tcl and the routed block come with the routed-block step.
    * - DR-2
      - The two halves of a ubm_dh cell were compacted as two graphs that shared only the outline. A feedthrough (H or H') or a tall p finger across the middle rail then gets two x positions, which opens the net or shorts gates.
      - high
      - Each cell is compacted as one constraint graph. A shape that crosses the middle is a single node, and facing shapes of the two halves that come within a rule's reach are joined by x arcs.
      - drc and lvs of every ubm_dh cell, and a compactor unit test with a feedthrough and a facing poly pair.
-     - Not built yet. The double-height compactor work comes with the double-height step.
+     - Not built yet. The double-height compactor comes with the retargeting step.
    * - DR-3
      - The characteriser measured leakage at gmin 1e-15, while signoff re-simulates at the ngspice default of 1e-12 S, which adds 3.2 pW per junction at 1.8 V. The kit's fa_1 leaks 1.6 pW with all inputs high, so the two results would be a factor of 5 apart and the arcs check would fail at tt.
      - high
      - The [spice] options of signoff/ubmorph.toml set gmin=1e-15 and abstol=1e-15. The characteriser and our benches read that line instead of setting their own.
      - signoff's arcs check at tt_025C_1v80 (leakage within 1.35), and a unit test that the characteriser's deck carries the options of the configuration.
-     - Fix in place. Not built yet: the unit test and the arcs run come with characterisation in build step 4.
+     - Fix in place. Not built yet: the unit test and the arcs run come with the characterisation step.
    * - DR-4
      - At ss_100C_1v60 the 7 by 7 tables take about 114 core-seconds for fa_cx_1 and about 330 for dfsr_1, twice the earlier budget. With signoff's own 114 ngspice sessions, CI on 2 cores needed at least 47 min before install and tests.
      - high
      - Budgets are set per corner and CI on 2 cores has 50 min, with every stage time printed. Transients are sized to their grid point, bisection is bounded, and each fault names the item it must fail and rebuilds only the patched cell.
      - The stage times that .ci/run prints, and the timing of fa_cx_1 and dfsr_1 at ss_100C_1v60 when each is first characterised.
-     - Stage times are printed from this step on. Not built yet: the ss timing of fa_cx_1 comes with build step 4 and that of dfsr_1 with build step 7.
+     - Stage times are printed, and ``make check`` prints the time of each of its parts. Not built yet: the ss timing of fa_cx_1 comes with the characterisation step and that of dfsr_1 with the flip-flop step.
    * - DR-5
      - Tap and fill sources have no devices, so the reader's check for a port with no device refused them and the first build step could not complete.
      - high
      - Tap and fill have a source kind of their own, with a list of taps and no devices. tap_1 has only VGND and VPWR, as the kit's rail-tied tap does.
-     - tests/test_source.py (tap and fill accepted, a logic cell whose signal port reaches no device refused, with the case tests/cases/bad_port_no_device.toml), and signoff's drc and abutment checks on ubm_sh__tap_1 and the four fill cells.
-     - Covered now, except that the fill cells' drc items LU.2 and LU.3 are open on signoff/pending. They fail in signoff's row test because the neighbouring fa_cx_1 is 16.56 um wide, not because of the fill cells themselves.
+     - tests/test_source.py (tap and fill accepted, a logic cell whose signal port reaches no device refused, with the case tests/cases/bad_port_no_device.toml), signoff's drc and abutment checks on tap_1 and the four fill cells of both templates, and tests/test_readback.py on the same cells (every contact that fits in each tap, every pin holding its own label).
+     - Covered now. The drc items LU.2 and LU.3, open while fa_cx_1 was 16.56 um wide, pass in the present sign-off run and have no row on signoff/pending.
    * - DR-6
      - The planted poly-to-contact fault is caught only if the rule table holds 0.050 um. Magic's licon.11a is 0.050 um under areaid.standardc and the KLayout deck has no such rule, so a table value of 0.055 patched down to 0.050 would still pass drc and the fault would be missed.
      - medium
@@ -54,25 +54,25 @@ The plan was reviewed once, before any design work, and the findings are listed 
      - medium
      - Each cell gets a least double-height width from its column count and must come within a site of it. A cell is never wider than its ubm_sh cell unless ubmorph prints the chain of rules that makes it so.
      - reports/retarget.md, and a retargeter unit test in which a cell comes out wider and the reason is printed.
-     - Not built yet. Retargeting comes with the double-height step.
+     - Not built yet. It comes with the retargeting step.
    * - DR-8
      - The accumulator as first described left a tie_1, an xox2_1 and some fill sizes and taps without an instance, so signoff's routed check that the block uses every row cell would fail.
      - medium
      - Every row cell has an instance in each template. flow.tcl places one of each fill size and both taps as fixed instances, and stops with an error that names any library cell left unused.
      - signoff's routed check, and a test of the unused-cell error on a netlist that lacks one cell.
-     - Not built yet. flow.tcl and the first routed block come with build step 3, and the accumulator with build step 8.
+     - Not built yet. flow.tcl and the first routed block come with the routed-block step, and the accumulator with the accumulator step.
    * - DR-9
      - The first-pass DRC-clean rate was counted over both templates and asked for "no change to the source", which report.json cannot show. 3 misses among 14 retargets would read 89% instead of 79%, and the misses would drop out of the report once fixed.
      - medium
      - The rate is taken over the ubm_dh retargets only, from the drc items of the current run. Each miss stays listed in reports/retarget.md together with the change that cleared it.
      - A unit test of the rate on a report with unequal pass and fail counts, and one hand count on a real run.
-     - Not built yet. The first-pass report comes with the double-height step.
+     - Not built yet. The first-pass report comes with the retargeting step.
    * - DR-10
      - The H' cut as first planned leaves a dangling net. The source reader refuses the patched file, the fault's build stops and the fault is never caught.
      - medium
      - The cut splits H' between its pull-up and pull-down drivers. Each piece keeps a diffusion terminal, so the reader accepts the patched source.
      - The [[fault]] run, which must fail logic:ubm_sh__fa_cx_1, and a unit test that the reader accepts the patched source.
-     - Not built yet. The H' fault comes with the studies step.
+     - Not built yet. The H' fault comes with the swing-study step.
 
 Finding not taken
 -----------------
@@ -113,7 +113,7 @@ A second reading of the plan (issue 5) raised four cases, all in characterisatio
    * - 4
      - The per-cell budgets add up to 5,160 core-seconds, more than the plan's total, so CI on 2 cores would run past its time although every cell meets its own budget.
      - budgets
-     - Not built yet. The budgets become 35 and 90 core-seconds at tt_025C_1v80 and 70 and 200 at ss_100C_1v60 (combinational and flip-flop), 3,000 core-seconds in all. They are proved on fa_cx_1 and on an early dfsr_1 netlist before build step 5.
+     - Not built yet. The budgets become 35 and 90 core-seconds at tt_025C_1v80 and 70 and 200 at ss_100C_1v60 (combinational and flip-flop), 3,000 core-seconds in all. They are proved on fa_cx_1 and on an early dfsr_1 netlist before the studies are built.
      - ``library:review2-4``
 
 Review of the router change
@@ -134,21 +134,21 @@ The design review of the architecture lists its findings on the router change (m
    * - RR-1
      - ubm_sh drew psdm as one strip from y = 1.355 um, so 9 of the 16 poly contacts of fa_cx_1 lay inside psdm and 4 more within 0.11 um of it, against licon.9. The KLayout deck does not code licon.9 and Magic checks poly contact to p diffusion instead, so signoff passed the cell.
      - high
-     - psdm is drawn per cell as graph shapes. Each p run gets its own piece, 0.125 um (nsd.5a) below its diffusion, the pieces are joined at the breaks at the higher level, and psdm stays at the template level for 0.38 um (nsd.1) from each cell edge so that it merges with any neighbour. The compactor keeps every poly contact 0.11 um from psdm, measured along the diagonal. licon.9 is in the rule table, and ``ubmorph licon9`` checks every built GDS in ``make check`` before signoff.
-     - tests/test_licon9.py, with contacts at 0.105 um and overlapping psdm that must fail, one at exactly 0.110 um that must pass, two diagonal cases and a stepped psdm, and a missing GDS, a GDS with no psdm and a garbled file that must fail. ``make check`` runs the check on every built cell.
+     - psdm is drawn per cell as graph shapes. Each p run gets its own piece, 0.125 um (nsd.5a) below its diffusion, the pieces are joined at the breaks at the higher level, and psdm stays at the template level for 0.38 um (nsd.1) from each cell edge so that it merges with any neighbour. The compactor keeps every poly contact 0.11 um from psdm, measured along the diagonal. licon.9 is in the rule table, and our kit-rule check (``ubmorph kitrules``, which also checks licon.15) reads every built GDS in ``make check`` before signoff.
+     - tests/test_kitrules.py, with contacts at 0.105 um and overlapping psdm that must fail, one at exactly 0.110 um that must pass, two diagonal cases and a stepped psdm, and a missing GDS, a GDS with no psdm and a garbled file that must fail. ``make check`` runs the check on every built cell.
      - Covered now. fa_cx_1 has no poly contact within 0.11 um of psdm.
    * - RR-2
-     - Staggered poly contacts still got an npc.1 arc of 0.27 um between their npc squares, which sit 0.11 um apart in y, so their gates came to a 0.62 um pitch instead of 0.42 um.
+     - Staggered poly contacts still got an npc.2 arc of 0.27 um between their npc squares, which sit 0.11 um apart in y, so their gates came to a 0.62 um pitch instead of 0.42 um.
      - medium
-     - Neighbouring poly contacts share one npc box while that box keeps npc.4 (0.09 um) from every diffusion under it, and no npc.1 arc is made inside such a run. Shared gates take one of two contact heights 0.48 um apart, alternating along each run of gates one contact apart.
-     - tests/test_dense.py (two inverters whose gates sit at 0.42 um with their contacts 0.48 um apart under one npc box), and drc of fa_cx_1.
+     - Neighbouring poly contacts share one npc box while that box keeps npc.4 (0.09 um) from every diffusion under it, and no npc.2 arc is made inside such a run. The box is a shape of its own in the constraint graph and takes the npc.2 arcs to every other npc shape. The channel assignment places each contact at one of up to four heights in the channel.
+     - tests/test_dense.py (two inverters whose gates sit at 0.42 um with their contacts 0.48 um apart under one npc box, and tests/cases/npc_corner.toml, in which a box's corner would come 0.25 um from the next contact's npc without the box's own arcs), and drc of fa_cx_1.
      - Covered now.
    * - RR-3
      - Diagonal distances are not whole grid steps. Rounding sqrt(0.21^2 - 0.15^2) = 0.147 gives 0.145, which is 0.2086 diagonally and under poly.2, and a ceil of 0.14 / 0.005 in floats gives 29 steps instead of 28.
      - medium
      - The rule table converts every length rule to whole 5 nm steps once with round() and refuses a value off the grid. The graph is solved in integers, and a diagonal arc is the least n with n^2 + dy^2 >= d^2 in grid steps.
      - tests/test_compact.py (0.21 over 0.15 gives 30 steps, 0.14 over 0.11 gives 18, a cycle whose rules sum to zero builds) and tests/test_rules.py (an off-grid table value is refused).
-     - Covered now. Diagonal arcs are used for licon.9 so far, and the dense-layout work extends them to the other spacing rules.
+     - Covered now. Every same-layer spacing of the compactor, licon.9 and licon.14 use diagonal arcs.
    * - RR-4
      - A drain column whose li1 crosses the channel sits 0.21 um from the centred contacts of both neighbouring gates, 0.04 um apart against li.3 of 0.17 um, so those gates fall back to a 0.68 um pitch.
      - medium
@@ -187,7 +187,7 @@ The design review of the architecture lists four findings on the adder bench ste
      - Rows "fa_cx_1 no worse than fa_1" would bind ubm_dh too, whose pull-ups are sized for sleep leakage, so it would fail by design.
      - high
      - Delay and PDP rows bind ubm_sh only; ubm_dh is held to settling and leakage, with delay and PDP as stretch rows.
-     - The spec rows of signoff/ubmorph.toml name the ubm_sh deck only (adder56_sh); the ubm_dh rows come with the retarget step.
+     - The spec rows of signoff/ubmorph.toml name the ubm_sh deck only (adder56_sh); the ubm_dh deck and its rows come with the sleep-leakage step.
      - Covered for ubm_sh. The ubm_dh deck and rows are not built yet.
    * - BR-3
      - The bench was not budgeted. At a 1 ps maximum step it took 233 s (tt) and 447 s (ss) for two adders, and a failing ubm_dh netlist would void the ubm_sh run.
@@ -201,3 +201,46 @@ The design review of the architecture lists four findings on the adder bench ste
      - Step 2 is judged on the dense layout; unmet rows stay pending with their attempts, and retargeting starts once the bench exists.
      - The bench's rows after the dense-layout work: delay 0.974 and 0.906 times fa_1's, PDP 1.353 and 1.271 times (tt, ss).
      - Open. The PDP row ubmorph:spec:adder_sh_pdp is on signoff/pending with its figures.
+
+Third review
+------------
+
+A review of main ran CI on a fresh clone, the README's two commands as a new user would, and 14 faults drawn at random, each planted in a scratch copy and run through ``make build`` and ``make check``. Each row gives what it found, the repair and the test that now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - found
+     - repair
+     - covered by
+   * - TR-1
+     - ubm_dh__tap_1 with the licon of its lower p-tap dropped, or with its middle n-tap's contacts removed, passed every check, because the read-back test built ubm_sh cells only.
+     - The read-back test builds every cell that the configuration's cell list names, in its own template, and runs both contact checks on each.
+     - tests/test_readback.py, and the faults dh_tap_drops_ptap_contact and dh_tap_drops_ntap_contacts, each of which fails "fewer contacts than fit".
+   * - TR-2
+     - SUM's pin shape moved onto COUT's strip, and CIN's pin shape replaced by a met1 copy of the VGND rail pin, passed, because lvs and lef go by the labels and the LEF.
+     - The read-back test checks that every label lies in a pin shape of its own layer, that no pin shape holds two ports' labels, and that every pin shape lies on drawn metal.
+     - tests/test_readback.py (made-up pins at and one step past each edge, two labels in both orders, the CIN case), and the fault gds_moves_sum_pin, which fails "no pin shape holds its label".
+   * - TR-3
+     - The channel assignment's mcon piece of one met1 state dropped from the model passed, because another assignment of the same cost was found.
+     - Two tests of the model itself.
+     - tests/test_assign.py: every met1 state carries exactly one mcon piece on its via, and every pair of vias in one column closer than ct.2 is proved infeasible together. Between different nets met1 spacing keeps vias apart already, so the second test bites on vias of one net.
+   * - TR-4
+     - npc enclosure of poly contacts lowered from 0.100 to 0.095 um passed drc and abutment, because the KLayout deck does not code licon.15 and Magic did not flag it.
+     - Our kit-rule check (``ubmorph kitrules``, which replaces ``ubmorph licon9``) checks licon.15 on every built GDS as well as licon.9.
+     - tests/test_kitrules.py (0.095 fails, 0.100 passes, unequal enclosures in both orders, a merged box, no npc, missing and garbled GDS), and ``make check``.
+   * - TR-5
+     - The npc box over a chain of poly contacts was drawn after compaction, while the npc.2 arcs were set between single contacts, so a box's corner could end 0.15 um from the next contact's npc.
+     - The box of a chain is one shape in the constraint graph with npc.2 arcs to every other npc shape. fa_cx_1 is unchanged by it.
+     - tests/test_dense.py with tests/cases/npc_corner.toml, which gave 0.25 um before the repair and 0.27 um after. No case has the box's left corner near a contact on its left.
+   * - TR-6
+     - tests/test_cdl.py compared only the set of nets, so a gate and source swapped on one device line passed.
+     - Each device line's terminals are compared in order with the source device's.
+     - tests/test_cdl.py, with five one-line edits of the fa_cx_1 CDL (gate and source swapped, drain and source swapped, body left out, a line left out, a line written twice), each of which must name its device.
+   * - TR-7
+     - pyproject.toml left out ubmorph.study, which the editable install hid. .ci/run ran the unit tests twice. The README was out of order and said things that were no longer true. The first build was silent during its solve.
+     - pyproject.toml finds every subpackage. .ci/run installs a copy of the package plainly into a scratch venv and checks ``ubmorph --help`` and the adder deck, then runs ``make check`` once, which prints the time of each part. The README is rewritten. A solve prints one line when it starts and one when it ends.
+     - .ci/run, and tests/test_assign.py (a solve prints both lines, a read from the store prints neither).
+
