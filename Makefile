@@ -5,7 +5,7 @@ CELLS ?=
 # ubm_dh holds the tap and fill cells so far; its logic cells come with the retargeter
 DH_CELLS ?= tap_1 fill_1 fill_2 fill_4 fill_8
 
-.PHONY: all venv build views test kitrules signoff check clean
+.PHONY: all venv build views test kitrules pinaccess signoff check clean
 
 # runs a part and prints its time, keeping its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "part $@: $$(( $$(date +%s) - start )) s"; exit $$status
@@ -35,10 +35,14 @@ test: $(PY)
 kitrules: build
 	@$(call timed,$(PY) -m ubmorph kitrules build/gds/*.gds)
 
+# every logic cell between kit cells in four orientations, through OpenROAD's pin access and detailed routing
+pinaccess: build
+	@$(call timed,$(PY) -m ubmorph pinaccess build/lef/*.lef)
+
 signoff: build
 	@$(call timed,signoff run signoff/ubmorph.toml)
 
-check: test kitrules signoff
+check: test kitrules pinaccess signoff
 
 clean:
 	rm -rf build

@@ -244,3 +244,49 @@ A review of main ran CI on a fresh clone, the README's two commands as a new use
      - pyproject.toml finds every subpackage. .ci/run installs a copy of the package plainly into a scratch venv and checks ``ubmorph --help`` and the adder deck, then runs ``make check`` once, which prints the time of each part. The README is rewritten. A solve prints one line when it starts and one when it ends.
      - .ci/run, and tests/test_assign.py (a solve prints both lines, a read from the store prints neither).
 
+
+Pin access
+----------
+
+A routing probe placed four ubm_sh__fa_cx_1 in a 4-bit ripple adder beside kit buffers, and OpenROAD's detailed router found no access point for A, B and SUM in either placed flip. The design review of the architecture turned that into five findings, PA-1 to PA-5. Each row gives the fix, the test or run that holds it and how far it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - PA-1
+     - A stretch of a met1 track clear of other nets was taken as a landing. OpenROAD keeps an up-via only if its L1M1_PR pad lies inside the cell and a stub east or west along the track is clean, about 0.92 um along the track and 0.51 um across it with the m1.2 halo.
+     - high
+     - The landing box is in the rule table (landing.pad_x 0.29, landing.pad_y 0.23, landing.stub 0.42 um, with m1.1 and m1.2), and the channel assignment reserves exactly that box: the pad, the stub to one side, and m1.2 to every other shape, in its own column and in the columns the stub reaches.
+     - tests/test_landings.py (a pin between two via pads held in place: the box fits at 0.430 and 0.775 um, and one grid step less on either side, or across the track, is refused) and tests/test_rules.py (the pad equals L1M1_PR in the kit's technology LEF); the pin-access check.
+     - Built.
+   * - PA-2
+     - The model saw columns at their nominal pitch and the compactor packed them after. A landing is empty metal, so nothing held it open, and the width the model predicted did not count it.
+     - high
+     - Each chosen landing is a met1 keep-out of its pin's net in the compactor's graph, with spacing arcs like any other shape, and never drawn. The model counts the pushes and the cell edges that its pad and stub cause, so its sum stays the width that the compactor finds.
+     - tests/test_landings.py (in good_crossing the landings of Y between the two gate columns hold them 0.04 um further apart than the graph without them, and in three cells every keep-out keeps m1.2 from other nets' met1 after compaction), and tests/test_assign.py (the pushes add up to fa_cx_1's compacted width).
+     - Built.
+   * - PA-3
+     - The cell's met1 tracks (0.495 to 2.225 um) were off the block's grid and not mirror-symmetric, so a via1 pad on a trunk came 0.135 um from the next trunk and a flipped cell's tracks missed the block's.
+     - high
+     - The tracks are 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um in ubm_sh and the same with their mirror in ubm_dh, met1 trunks and landings take no other height, and the rule table refuses a track off the grid in either flip.
+     - tests/test_rules.py (every track of both templates on the grid of the kit's tracks.info in N and FS, and a track one grid step off refused); the pin-access check in all four orientations.
+     - Built.
+   * - PA-4
+     - Two points per pin is not an access pattern. Landings of different pins may overlap, 0.11 um apart on neighbouring tracks, and the old check looked at a pin with no point, in N and FS only.
+     - high
+     - Landings of different pins keep m1.2 apart with their stubs. ``ubmorph pinaccess`` routes every logic cell between kit buffers in N, FN, FS and S and fails on DRT-0073, DRT-0085, any routing violation, or a pin with fewer than two access points.
+     - tests/test_pinaccess.py (a pin with two clean landings passes; a pin under another net's met1 OBS, two pins whose only landings clash, and a pin with one access point fail and are named; a missing or garbled LEF and a missing OpenROAD fail), and the fault lef_pin_met1_as_obs, which fails "pin A: no access point".
+     - Built. ``make check`` runs it before signoff.
+   * - PA-5
+     - No budget covered the larger model or the check.
+     - medium
+     - fa_cx_1 is solved to a proof with its landings on one thread, and CI prints the solve as a benchmark line against 120 core-seconds. Each landing is an optional choice in the model, kept apart from other landings by the model's spacing constraints between pieces rather than by one no-overlap per track, because pads on neighbouring tracks clash as well (0.11 um apart in y). The check prints its own time against 60 s on 8 cores. The ubm_dh fallback that fixes each pin's landing half comes with the retargeting step.
+     - .ci/run's benchmark lines.
+     - Built for ubm_sh. The ubm_dh landings come with the double-height router.

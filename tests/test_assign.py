@@ -86,21 +86,34 @@ def test_via_on_a_trunk_takes_a_wide_or_a_tall_pad(rules):
             pads.setdefault(round(y, 4), set()).add((metal[0], round(metal[1] - y, 4), round(metal[2] - y, 4),
                                                      round(metal[3], 4)))
     # m1.5 in x (0.29 by 0.23 um) or in y (0.23 by 0.29 um)
-    assert pads[1.855] == {("pad", -0.115, 0.115, 0.145), ("tall", -0.145, 0.145, 0.115)}
+    assert pads[1.87] == {("pad", -0.115, 0.115, 0.145), ("tall", -0.145, 0.145, 0.115)}
     # the track over the p row: a tall pad would come within m1.2 of the VPWR rail (2.48 - 0.14 = 2.34 um)
-    assert pads[2.225] == {("pad", -0.115, 0.115, 0.145)}
+    assert pads[2.21] == {("pad", -0.115, 0.115, 0.145)}
 
 
-def test_tall_pads_are_drawn_as_chosen(rules, monkeypatch):
-    builder = full_adder(rules, monkeypatch)
+# which cells take a tall pad depends on their solution, so every cell is checked and one must take one
+TALL_CASES = ["npc_corner", "good_cycle", "good_crossing", "fa_cx_1"]
+
+
+def tall_and_pads(rules, monkeypatch, case):
+    builder = full_adder(rules, monkeypatch) if case == "fa_cx_1" else Builder(load_source(CASES / f"{case}.toml", rules), rules)
     builder.build()
     tall = {(wire.name, slot) for wire in builder.routing.wires for slot, side in wire.tall}
-    assert tall
-    for shape in builder.graph.shapes.values():
-        if shape.name.startswith("m1pad_"):
-            name = shape.name[len("m1pad_"):].split("#")[0]
-            size = (round(shape.x1 - shape.x0, 4), round(shape.y1 - shape.y0, 4))
-            assert size == ((0.23, 0.29) if (name, shape.span[0]) in tall else (0.29, 0.23)), shape.name
+    pads = [shape for shape in builder.graph.shapes.values() if shape.name.startswith("m1pad_")]
+    return tall, pads
+
+
+@pytest.mark.parametrize("case", TALL_CASES)
+def test_tall_pads_are_drawn_as_chosen(rules, monkeypatch, case):
+    tall, pads = tall_and_pads(rules, monkeypatch, case)
+    for shape in pads:
+        name = shape.name[len("m1pad_"):].split("#")[0]
+        size = (round(shape.x1 - shape.x0, 4), round(shape.y1 - shape.y0, 4))
+        assert size == ((0.23, 0.29) if (name, shape.span[0]) in tall else (0.29, 0.23)), shape.name
+
+
+def test_some_cell_takes_a_tall_pad(rules, monkeypatch):
+    assert any(tall_and_pads(rules, monkeypatch, case)[0] for case in TALL_CASES)
 
 
 # CONTACT SHIFTS
@@ -147,9 +160,9 @@ def model_of(rules, path, monkeypatch):
     registered = []
     piece = assign.Assigner.piece
 
-    def recording(self, column, layer, low, high, half, net, literal, kind):
-        registered.append(assign.Piece(column, layer, low, high, half, net, literal, kind))
-        piece(self, column, layer, low, high, half, net, literal, kind)
+    def recording(self, column, layer, low, high, half, net, literal, kind, **extra):
+        registered.append(assign.Piece(column, layer, low, high, half, net, literal, kind, **extra))
+        piece(self, column, layer, low, high, half, net, literal, kind, **extra)
 
     def build_only(self):
         self.build()
@@ -240,8 +253,9 @@ def test_nearest_vias_at_ct2_or_more_are_allowed(rules, monkeypatch):
     apart = [(gap, first, second) for column, first, second, gap in via_pairs(assigner) if gap >= space - 1e-9]
     gap, first, second = min(apart, key=lambda item: item[0])
 
-    # two grid steps past ct.2 in the output column
-    assert gap == pytest.approx(space + 2 * rules.grid, abs=1e-9)
+    # vias on the block's tracks: 0.34 um apart they come 0.17 um close, under ct.2, so the nearest
+    # allowed pair is two tracks apart
+    assert gap == pytest.approx(0.51, abs=1e-9)
     assert status_with(assigner.model, [first.literal, second.literal]) in ("OPTIMAL", "FEASIBLE")
 
 
@@ -327,7 +341,7 @@ def test_solve_logs_its_start_and_end(rules, tmp_path, monkeypatch, capsys):
     start = re.fullmatch(r"ubm_sh__good_cycle: solving the channel assignment, 2 nets, "
                          r"(\d+) variables, (\d+) constraints", lines[0])
     assert start, lines[0]
-    assert re.fullmatch(r"ubm_sh__good_cycle: OPTIMAL in \d+\.\d s", lines[1]), lines[1]
+    assert re.fullmatch(r"ubm_sh__good_cycle: OPTIMAL in \d+\.\d s, \d+\.\d core-s", lines[1]), lines[1]
 
     # a second build reads the solution its first build stored, and says nothing
     build_layout(load_source(CASES / "good_cycle.toml", rules), rules)

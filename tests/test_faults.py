@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 import gdstk
@@ -92,6 +93,10 @@ def signal_mcons(path):
     return [y for y in centres if all(abs(y - rail) > EPSILON for rail in rails)]
 
 
+def mcon_heights(path):
+    return Counter((round(via[1], 3), round(via[3], 3)) for via in boxes(path)[MCON])
+
+
 def upper_licons(path, under, x=None):
     """licons in the upper half of the cell that lie inside a rectangle of layer under, and cross x if given."""
     found = boxes(path)
@@ -152,13 +157,14 @@ def check_dropped_via(clean, patched):
     assert len(signal_mcons(patched)) == len(signal_mcons(clean)) - 1
 
     # the missing via is one that met1 reaches by a drop in the clean cell, taller than either pad of a via
-    # on a trunk (0.23 um wide pad, 0.29 um tall pad)
-    before = boxes(clean)[MCON]
-    after = boxes(patched)[MCON]
-    missing = [via for via in before if not any(inside(via, other) and inside(other, via) for other in after)]
-    assert len(missing) == 1
-    drops = [metal for metal in boxes(clean)[MET1]
-             if inside(missing[0], metal) and metal[3] - metal[1] > 0.29 + EPSILON]
+    # on a trunk (0.23 um wide pad, 0.29 um tall pad). The columns may move once it is gone, so vias are
+    # matched by their height.
+    missing = mcon_heights(clean) - mcon_heights(patched)
+    assert sum(missing.values()) == 1
+    low, high = next(iter(missing))
+    candidates = [via for via in boxes(clean)[MCON] if (round(via[1], 3), round(via[3], 3)) == (low, high)]
+    drops = [metal for metal in boxes(clean)[MET1] for via in candidates
+             if inside(via, metal) and metal[3] - metal[1] > 0.29 + EPSILON]
     assert drops
 
 
@@ -205,6 +211,39 @@ def check_moved_sum_pin(clean, patched):
     assert sorted(moved) == sorted(replaced(total, sum_pin[0], cout_pin[0]))
 
 
+def lef_layers(path, section):
+    """Layers and rectangles under one PIN (or OBS) of the LEF built beside a GDS."""
+    lef = path.parent.parent / "lef" / f"{path.stem}.lef"
+    found = []
+    inside_section = False
+    layer = None
+    for line in lef.read_text().splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            inside_section = words[1] == section
+        elif words[0] == "OBS":
+            inside_section = section == "OBS"
+        elif words[0] == "END" and (words[1:] == [section] or section == "OBS"):
+            inside_section = False
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT" and inside_section:
+            found.append((layer, *(round(float(value), 3) for value in words[1:5])))
+    return found
+
+
+def check_pin_met1_as_obs(clean, patched):
+    # A's met1 (its trunk and via pads) leaves the PIN and joins OBS; its li1 stays
+    before = lef_layers(clean, "A")
+    after = lef_layers(patched, "A")
+    metal = [box for box in before if box[0] == "met1"]
+    assert metal and [box for box in before if box[0] == "li1"]
+    assert after == [box for box in before if box[0] != "met1"]
+    assert set(metal) <= set(lef_layers(patched, "OBS")) and not set(metal) & set(lef_layers(clean, "OBS"))
+
+
 # patch -> (template, cell it builds, check)
 CHECKS = {
     "compactor_contact_to_gate.patch": ("sh", "fa_cx_1", check_contact_to_gate),
@@ -214,6 +253,7 @@ CHECKS = {
     "dh_tap_drops_ptap_contact.patch": ("dh", "tap_1", check_dropped_lower_ptap_contact),
     "dh_tap_drops_ntap_contacts.patch": ("dh", "tap_1", check_dropped_middle_ntap_contacts),
     "gds_moves_sum_pin.patch": ("sh", "fa_cx_1", check_moved_sum_pin),
+    "lef_pin_met1_as_obs.patch": ("sh", "fa_cx_1", check_pin_met1_as_obs),
 }
 
 
@@ -235,7 +275,7 @@ def test_signoff_faults_are_covered():
 
 
 @pytest.mark.parametrize("name", sorted(CHECKS))
-def test_fault_shows_in_gds(clean_gds, tmp_path, name):
+def test_fault_shows_in_the_built_views(clean_gds, tmp_path, name):
     patch = FAULTS / name
     assert patch.read_text().startswith("Deliberate test bug")
 

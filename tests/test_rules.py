@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -134,3 +135,89 @@ def test_channel_minima_from_their_rules(rules):
     split = value("licon.14") + pad + value("poly.2") + value("licon.1") + contact_to_pdiff
     assert round(staggered, 4) == value("channel.staggered")
     assert round(split, 4) == value("channel.split")
+
+
+# MET1 TRACKS ON THE BLOCK'S GRID
+
+def kit_met1_grid():
+    """The y offset and pitch of met1 tracks in a block of the kit's cells, from the kit's tracks.info."""
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "openlane" / "sky130_fd_sc_hd" / "tracks.info"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["met1", "Y"]:
+            return float(words[2]), float(words[3])
+    raise AssertionError(f"{path} has no met1 Y line")
+
+
+@pytest.mark.parametrize("name", ["ubm_sh", "ubm_dh"])
+def test_tracks_on_the_block_grid_in_both_flips(rules, name):
+    offset, pitch = kit_met1_grid()
+    template = rules.template(name)
+    assert (template["met1_grid"]["offset"], template["met1_grid"]["pitch"]) == (offset, pitch)
+    for track in template["tracks"]:
+        for y in (track, template["height"] - track):           # N and FS; S and FN leave y alone
+            k = (y - offset) / pitch
+            assert abs(k - round(k)) < 1e-6, f"{name} track {track} lies at {y:.3f} um, off the grid"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tracks = [0.51, 0.85, 1.19, 1.53, 1.87, 2.21]", "tracks = [0.515, 0.85, 1.19, 1.53, 1.87, 2.21]"),
+    ("tracks = [0.51, 0.85, 1.19, 1.53, 1.87, 2.21]", "tracks = [0.51, 0.85, 1.19, 1.53, 1.87, 2.205]"),
+    ("4.59, 4.93]", "4.59, 4.925]"),
+])
+def test_track_one_step_off_the_grid_refused(tmp_path, old, new):
+    assert old in TABLE
+    path = copy_table(tmp_path, TABLE.replace(old, new, 1))
+    assert "off the block's met1 grid" in refusal(path)
+
+
+def test_missing_met1_grid_refused(tmp_path):
+    line = "met1_grid = { offset = 0.17, pitch = 0.34 }\n"
+    assert TABLE.count(line) == 2
+    path = copy_table(tmp_path, TABLE.replace(line, "", 1))
+    assert "missing key template.ubm_sh.met1_grid" in refusal(path)
+
+
+# PIN LANDINGS
+
+@pytest.mark.parametrize("value, accepted", [("2", 2), ("0", 0), ("-1", None), ('"two"', None), ("1.5", None),
+                                             ("true", None)])
+def test_landing_count(tmp_path, value, accepted):
+    assert "landings = 2\n" in TABLE
+    rules = load_rules(path=copy_table(tmp_path, TABLE.replace("landings = 2\n", f"landings = {value}\n", 1)))
+    if accepted is None:
+        with pytest.raises(RuleError, match="pins.landings must be a whole number"):
+            rules.landings()
+    else:
+        assert rules.landings() == accepted
+
+
+def test_missing_landing_count_refused(tmp_path):
+    rules = load_rules(path=copy_table(tmp_path, TABLE.replace("landings = 2\n", "", 1)))
+    with pytest.raises(RuleError, match="pins.landings must be a whole number, not None"):
+        rules.landings()
+
+
+def kit_via_pad(name):
+    """Width and height of the met1 of one of the kit's fixed vias, from its technology LEF."""
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+    text = path.read_text()
+    body = text[text.index(f"VIA {name} DEFAULT"):text.index(f"END {name}")]
+    layer = None
+    for line in body.splitlines():
+        words = line.replace(";", " ").split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and layer == "met1":
+            x0, y0, x1, y1 = map(float, words[1:5])
+            return round(x1 - x0, 4), round(y1 - y0, 4)
+    raise AssertionError(f"{name} has no met1 in {path}")
+
+
+def test_landing_box_from_the_kit_vias(rules):
+    # the stub and its halo make the box about 0.92 um long
+    assert (rules.value("landing.pad_x"), rules.value("landing.pad_y")) == kit_via_pad("L1M1_PR") == (0.29, 0.23)
+    along = rules.value("landing.pad_x") / 2 + rules.value("landing.stub") + rules.value("m1.1") / 2 \
+        + 2 * rules.value("m1.2")
+    across = rules.value("landing.pad_y") + 2 * rules.value("m1.2")
+    assert (round(along, 4), round(across, 4)) == (0.915, 0.51)

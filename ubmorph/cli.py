@@ -1,10 +1,11 @@
 import argparse
+import math
 import shutil
 import sys
 import time
 from pathlib import Path
 
-from ubmorph import kitrules
+from ubmorph import kitrules, pinaccess
 from ubmorph.layout.cell import LIBRARY, build_layout
 from ubmorph.layout.compact import CompactionError
 from ubmorph.layout.place import PlaceError
@@ -77,6 +78,13 @@ def build(arguments):
                 print("  routing pushes, the largest cause per gap:")
                 for line in report["pushes"]:
                     print("    " + line)
+            if arguments.explain and report["landings"]:
+                site = layout.template["site_width"]
+                without = report["width_without_landings"]
+                print(f"  pin landings: {len(report['landings'])}; without their keep-outs this routing compacts to "
+                      f"{without:.3f} um ({math.ceil(round(without / site, 6))} sites) against {report['raw_width']:.3f} um")
+                for net, x, y, way in report["landings"]:
+                    print(f"    {net:6s} x {x:6.3f}  y {y:5.3f}  stub {way}")
             if arguments.explain and report["single_height"]:
                 print("  poly contacts:")
                 for line in report["single_height"]:
@@ -95,6 +103,10 @@ def check_kit_rules(arguments):
     return kitrules.main(arguments.gds)
 
 
+def check_pin_access(arguments):
+    return pinaccess.main(arguments.rest)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ubmorph")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -110,6 +122,10 @@ def main(argv=None):
     command = commands.add_parser("kitrules", help="kit rules that the signoff decks do not code, in built GDS files")
     command.add_argument("gds", nargs="*")
     command.set_defaults(run=check_kit_rules)
+    command = commands.add_parser("pinaccess", help="OpenROAD's pin access and detailed routing on every logic cell",
+                                  add_help=False)
+    command.add_argument("rest", nargs=argparse.REMAINDER)
+    command.set_defaults(run=check_pin_access)
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)

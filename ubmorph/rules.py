@@ -68,9 +68,28 @@ class Rules:
             raise RuleError(f"{self.path}: missing key template.{name}")
         template = self.templates[name]
         for key in ("height", "site", "site_width", "rails", "nwell", "nsdm", "psdm", "hvtp",
-                    "areaid", "halves", "tracks", "max_w"):
+                    "areaid", "halves", "tracks", "met1_grid", "max_w"):
             self._need(template, key, f"template.{name}.")
+        for flip in (False, True):
+            for track in template["tracks"]:
+                y = round(template["height"] - track, 4) if flip else track
+                if not self.on_track_grid(y, template["met1_grid"]):
+                    raise RuleError(f"{self.path}: template.{name} track {track} lies at {y} um "
+                                    f"{'flipped' if flip else 'unflipped'}, off the block's met1 grid")
         return template
+
+    def on_track_grid(self, y, grid):
+        """True where y is offset + k pitch, to the 5 nm grid."""
+        steps = round((y - grid["offset"]) / self.grid)
+        pitch = round(grid["pitch"] / self.grid)
+        return self.on_grid(y) and abs(steps * self.grid - (y - grid["offset"])) < 1e-9 and steps % pitch == 0
+
+    def landings(self):
+        """Landings that every signal pin must keep free for a block router (none where 0)."""
+        count = self.table.get("pins", {}).get("landings")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+            raise RuleError(f"{self.path}: pins.landings must be a whole number, not {count!r}")
+        return count
 
     def on_grid(self, value):
         steps = round(value / self.grid)

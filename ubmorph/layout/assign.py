@@ -12,11 +12,14 @@ from ubmorph.layout.route import RouteError, Routing, Terminal, Wire
 
 # work limit of one solve, in the solver's deterministic time units, so that a run is repeatable
 WORK_LIMIT = 100.0
-# weights in the objective: a grid step of push weighs 100, so the width comes first wherever a cell's
-# tie-breakers add up to less (56 in fa_cx_1); then a met1 trunk, which takes a track from the block's router
-# and adds vias, costs more than a drop or a contact moved off its gate
-PUSH_WEIGHT = 100
-MET1_WEIGHT = 3
+# weights in the objective: a grid step of push weighs 2000, so the width comes first wherever a cell's
+# tie-breakers add up to less (508 in fa_cx_1); then a met1 trunk, which takes a track from the block's
+# router and adds vias, costs more than a drop or a contact moved off its gate, and li1 that a pin grows to
+# reach a landing costs 1 for every 0.05 um, for its capacitance
+PUSH_WEIGHT = 2000
+MET1_WEIGHT = 30
+MOVE_WEIGHT = 10
+GROWTH_STEPS = 10
 
 
 class Stored:
@@ -64,7 +67,8 @@ class Stored:
 
 @dataclass
 class Piece:
-    """One shape that a choice puts in one column: layer, y extent, half width in x, net, literal."""
+    """One shape that a choice puts in one column: layer, y extent, half width in x, net, literal. A landing's
+    stub reaches further on one side, which left and right give where they differ from half."""
     column: int
     layer: str
     low: float
@@ -73,6 +77,26 @@ class Piece:
     net: str
     literal: object
     kind: str = ""
+    left: float = None
+    right: float = None
+    end: bool = False            # a trunk piece at the first or last column of its trunk
+
+    def __post_init__(self):
+        if self.left is None:
+            self.left = self.half
+        if self.right is None:
+            self.right = self.half
+
+
+@dataclass
+class Landing:
+    """A stretch of a met1 track kept free over a pin's own li1, where a block router can put an up-via."""
+    net: str
+    column: int
+    track: int
+    y: float
+    way: int                     # the stub leaves the via east (+1) or west (-1)
+    key: tuple = ()              # the terminal whose li1 holds it: (slot, side, gate rows)
 
 
 @dataclass
@@ -95,6 +119,11 @@ class Geometry:
     rail_low: float              # met1 must stay above this and below rail_high
     rail_high: float
     grid: float
+    edge: float = 0.0            # least distance from a cell edge to the centre of its end contact column
+    landing_x_half: float = 0.0  # met1 pad of the router's up-via on a pin
+    landing_y_half: float = 0.0
+    landing_stub: float = 0.0    # the stub's reach from the via centre, its end included
+    landing_stub_half: float = 0.0
 
 
 class Assigner:
@@ -109,10 +138,13 @@ class Assigner:
     the assignment with the least sum.
     """
 
-    def __init__(self, channel, geometry, columns, heights, decompositions, fixed, lone, label="cell"):
+    def __init__(self, channel, geometry, columns, heights, decompositions, fixed, lone, label="cell",
+                 pins=(), landings=0, metal_tracks=None):
         """channel: a route.Channel for branch and drop shapes; columns: centre x of every slot;
         heights: gate slot -> candidate poly contact heights; decompositions: net -> list of wire lists;
-        fixed: terminals that need no trunk (strips to the rails); lone: lone gate terminals."""
+        fixed: terminals that need no trunk (strips to the rails); lone: lone gate terminals; pins: the
+        signal ports, each of which keeps landings free; metal_tracks: indices of the tracks on the block's
+        met1 grid, the only ones that take met1 trunks and landings (every track where not given)."""
         self.channel = channel
         self.geo = geometry
         self.columns = columns
@@ -121,9 +153,16 @@ class Assigner:
         self.fixed = fixed
         self.lone = lone
         self.label = label
+        self.pins = sorted(pins)
+        self.landings = landings
+        if metal_tracks is None:
+            metal_tracks = range(len(channel.tracks)) if channel is not None else ()
+        self.metal_tracks = set(metal_tracks)
         self.model = cp_model.CpModel()
         self.pieces = {}
         self.trunks = []
+        self.landing_vars = []
+        self.growth = []                 # objective terms of li1 grown to landings
 
     def steps(self, value):
         return round(value / self.geo.grid)
@@ -138,6 +177,8 @@ class Assigner:
         heights = self.heights.get(terminal.slot, [None]) if terminal.side == "g" else [None]
         for track, y in enumerate(tracks):
             for layer, dropped in (("li1", False), ("met1", False), ("met1", True)):
+                if layer == "met1" and track not in self.metal_tracks:
+                    continue
                 for height in heights:
                     if terminal.side == "g":
                         window = Terminal(terminal.net, terminal.slot, "g", height, height, terminal.gate_rows)
@@ -212,6 +253,7 @@ class Assigner:
                            self.height_vars[terminal.slot][k], "lone")
 
         self.merge()
+        self.add_landings()
         self.same_track()
         self.same_column()
         objective.extend(self.neighbours())
@@ -221,7 +263,8 @@ class Assigner:
             for terminal, choices in states:
                 for (track, layer, dropped, height, li, metal, via), literal in choices:
                     if dropped:
-                        objective.append(literal)
+                        objective.append(MOVE_WEIGHT * literal)
+        objective.extend(self.growth)
         model.Minimize(sum(objective))
 
     def add_wire(self, wire, option):
@@ -270,14 +313,92 @@ class Assigner:
             half = self.channel.wire_half
             for column in range(first, last + 1):
                 self.piece(column, "li1", y - half, y + half, self.geo.li_half, wire.net, li, "trunk")
-                self.piece(column, "met1", y - self.channel.metal["half"], y + self.channel.metal["half"],
-                           self.geo.pad_x_half, wire.net, m1, "trunk")
+                if track in self.metal_tracks:
+                    self.piece(column, "met1", y - self.channel.metal["half"], y + self.channel.metal["half"],
+                               self.geo.pad_x_half, wire.net, m1, "trunk", end=column in (first, last))
         wire._trunk = trunk
         self.trunks.append(wire)
         self.wire_vars.append((wire, option, states))
 
-    def piece(self, column, layer, low, high, half, net, literal, kind):
-        self.pieces.setdefault(column, []).append(Piece(column, layer, low, high, half, net, literal, kind))
+    def piece(self, column, layer, low, high, half, net, literal, kind, **extra):
+        self.pieces.setdefault(column, []).append(Piece(column, layer, low, high, half, net, literal, kind, **extra))
+
+    # LANDINGS
+    def anchors(self, net):
+        """The li1 that a landing of a pin may grow from, per terminal of the net: (slot, key, choices), each
+        choice a (literal, low, high) of li1 that the terminal holds whatever its wire does."""
+        model = self.model
+        found = {}
+        terminals = [terminal for wire, option, states in self.wire_vars if wire.net == net
+                     for terminal, choices in states]
+        terminals += [terminal for terminal in self.fixed + self.lone if terminal.net == net]
+        for terminal in terminals:
+            key = (terminal.slot, terminal.side, tuple(terminal.gate_rows))
+            if key in found:
+                continue
+            if terminal.side == "g":
+                half = self.channel.pad_half
+                choices = [(literal, height - half, height + half)
+                           for height, literal in zip(self.heights[terminal.slot], self.height_vars[terminal.slot])]
+            else:
+                choices = [(model.NewConstant(1), terminal.low, terminal.high)]
+            found[key] = (terminal.slot, key, choices)
+        return sorted(found.values(), key=lambda item: item[1])
+
+    def add_landings(self):
+        """Every signal pin keeps at least `landings` stretches of a met1 track free over its own li1: the
+        router's via pad and its stub east or west, which other metal must clear by m1.2 like any wire. The
+        pin's li1 grows along its column to the track where it does not reach it already. Its pad and stub
+        stay inside the cell by half of m1.2, which may push the cell's edges."""
+        model = self.model
+        geo = self.geo
+        if not self.landings:
+            return
+        for net in self.pins:
+            places = []
+            anchors = self.anchors(net)
+            for column in sorted({slot for slot, key, choices in anchors}):
+                for track in sorted(self.metal_tracks):
+                    y = self.channel.tracks[track]
+                    if y - geo.landing_y_half < geo.rail_low + geo.m1_space - 1e-9 \
+                            or y + geo.landing_y_half > geo.rail_high - geo.m1_space + 1e-9:
+                        continue
+                    place = model.NewBoolVar(f"land_{net}_{column}_{track}")
+                    grown = []
+                    for slot, key, choices in anchors:
+                        if slot != column:
+                            continue
+                        for literal, low, high in choices:
+                            option = model.NewBoolVar(f"grow_{net}_{column}_{track}")
+                            model.AddImplication(option, literal)
+                            extra = self.steps(max(0.0, low - (y - geo.via_half)) + max(0.0, y + geo.via_half - high))
+                            if extra:
+                                self.growth.append(-(-extra // GROWTH_STEPS) * option)
+                            self.piece(column, "li1", min(low, y - geo.via_half), max(high, y + geo.via_half),
+                                       geo.li_half, net, option, "branch")
+                            grown.append((option, key))
+                    model.Add(sum(option for option, key in grown) == place)
+                    self.piece(column, "met1", y - geo.landing_y_half, y + geo.landing_y_half, geo.landing_x_half,
+                               net, place, "landing")
+                    stubs = []
+                    for way in (-1, 1):
+                        literal = model.NewBoolVar(f"stub_{net}_{column}_{track}_{way}")
+                        stubs.append(literal)
+                        reach = (geo.landing_stub, geo.landing_stub_half)
+                        self.piece(column, "met1", y - geo.landing_stub_half, y + geo.landing_stub_half,
+                                   geo.landing_stub_half, net, literal, "stub",
+                                   left=reach[way > 0], right=reach[way < 0])
+                        for option, key in grown:
+                            both = model.NewBoolVar(f"landing_{net}_{column}_{track}_{way}")
+                            model.AddBoolAnd([literal, option]).OnlyEnforceIf(both)
+                            model.AddBoolOr([literal.Not(), option.Not()]).OnlyEnforceIf(both.Not())
+                            self.landing_vars.append((Landing(net, column, track, y, way, key), both))
+                    model.Add(sum(stubs) == place)
+                    places.append(place)
+            if len(places) < self.landings:
+                raise RouteError(f"{self.label}: pin {net} has {len(places)} places for a landing, "
+                                 f"under the {self.landings} it must keep")
+            model.Add(sum(places) >= self.landings)
 
     def merge(self):
         """Choices that put the same shape in a column share one literal for it, their disjunction."""
@@ -347,6 +468,8 @@ class Assigner:
                         continue
                     if first.kind == "trunk" and second.kind == "trunk":
                         continue
+                    if "stub" in (first.kind, second.kind) or self.alternatives(first, second):
+                        continue
                     space = self.spacing(first.layer)
                     if first.high + space <= second.low + 1e-9 or second.high + space <= first.low + 1e-9:
                         continue
@@ -370,6 +493,11 @@ class Assigner:
         for column in slots[:-1]:
             pushes[column] = model.NewIntVar(0, 1000, f"push{column}")
             terms.append(PUSH_WEIGHT * pushes[column])
+        # the cell's edges, keyed by the gap before the first slot and after the last
+        edges = {slots[0] - 1: model.NewIntVar(0, 1000, "push_left"), slots[-1]: model.NewIntVar(0, 1000, "push_right")}
+        for variable in edges.values():
+            terms.append(PUSH_WEIGHT * variable)
+        pushes.update(edges)
         self.push_vars = pushes
         self.soft = []
         # a gate's contact, its li1 and any via on it may sit off the gate centre, either way
@@ -380,26 +508,29 @@ class Assigner:
                        1: model.NewBoolVar(f"right{slot}")}
             model.AddExactlyOne(options.values())
             self.shift_vars[slot] = options
-            terms.append(options[-1])
-            terms.append(options[1])
+            terms.append(MOVE_WEIGHT * options[-1])
+            terms.append(MOVE_WEIGHT * options[1])
+        # a landing's stub reaches past the next two columns
+        widest = max([self.geo.landing_stub, self.geo.pad_x_half, self.geo.poly_pad_half]) \
+            + self.geo.pad_x_half + self.geo.m1_space + 2 * self.geo.pad_shift
         for column in slots:
-            for reach in (1, 2):
+            for reach in range(1, len(slots)):
                 other = column + reach
                 if other not in self.columns:
-                    continue
+                    break
+                if reach > 2 and self.columns[other] - self.columns[column] > widest + 1e-9:
+                    break
                 distance = self.steps(self.columns[other] - self.columns[column])
                 for first in self.pieces.get(column, []):
-                    if first.kind == "trunk":
-                        continue
                     for second in self.pieces.get(other, []):
-                        if second.kind == "trunk" or first.layer != second.layer:
+                        if first.layer != second.layer or not self.facing(first, second, reach):
                             continue
                         space = self.spacing(first.layer)
                         gap = max(first.low, second.low) - min(first.high, second.high)
                         if gap >= space - 1e-9:
                             continue
                         along = diagonal_steps(self.steps(space), self.steps(gap)) if gap > 0 else self.steps(space)
-                        need = self.steps(first.half + second.half) + along
+                        need = self.steps(first.right + second.left) + along
                         gaps = [pushes[c] for c in range(column, other)]
                         # the column moves right by a shift of its own contact, the other left by one of its own
                         closer = shift * (int(column in self.shift_vars) + int(other in self.shift_vars))
@@ -412,6 +543,30 @@ class Assigner:
                             moved += shift * (self.shift_vars[other][1] - self.shift_vars[other][-1])
                         model.Add(sum(gaps) >= need - distance - moved).OnlyEnforceIf([first.literal, second.literal])
                         self.soft.append((column, other, need - distance, first, second))
+
+        # landings stay inside the cell by half of m1.2
+        margin = self.steps(self.geo.edge)
+        half_space = self.steps(self.geo.m1_space / 2)
+        first, last = slots[0], slots[-1]
+        for column in slots:
+            for piece in self.pieces.get(column, []):
+                if piece.kind not in ("landing", "stub"):
+                    continue
+                moved = 0
+                if column in self.shift_vars:
+                    moved = shift * (self.shift_vars[column][1] - self.shift_vars[column][-1])
+                room = margin + self.steps(self.columns[column] - self.columns[first])
+                need = self.steps(piece.left) + half_space - room
+                if need + (shift if column in self.shift_vars else 0) > 0:
+                    model.Add(edges[first - 1] + sum(pushes[c] for c in range(first, column)) + moved >= need) \
+                        .OnlyEnforceIf(piece.literal)
+                    self.soft.append((first - 1, column, need, piece, piece))
+                room = margin + self.steps(self.columns[last] - self.columns[column])
+                need = self.steps(piece.right) + half_space - room
+                if need + (shift if column in self.shift_vars else 0) > 0:
+                    model.Add(edges[last] + sum(pushes[c] for c in range(column, last)) - moved >= need) \
+                        .OnlyEnforceIf(piece.literal)
+                    self.soft.append((column, last + 1, need, piece, piece))
 
         # the poly pushes, for the report
         for slot in self.shift_vars:
@@ -453,6 +608,23 @@ class Assigner:
                                 [literals[k], self.height_vars[other][j], way_literal, other_literal])
         return terms
 
+    @staticmethod
+    def alternatives(first, second):
+        """Two landings of one pin: a router takes one access point per pin, so they never meet."""
+        return first.net == second.net and {first.kind, second.kind} <= {"landing", "stub"}
+
+    @staticmethod
+    def facing(first, second, reach):
+        """Pieces in two columns that the compactor keeps apart. Trunks are kept apart on their track, so
+        only a landing meets one, at the trunk's end; past two columns only a landing reaches."""
+        landing = {"landing", "stub"} & {first.kind, second.kind}
+        if (not landing and reach > 2) or Assigner.alternatives(first, second):
+            return False
+        for piece, other in ((first, second), (second, first)):
+            if piece.kind == "trunk" and not (other.kind in ("landing", "stub") and piece.end):
+                return False
+        return True
+
     # SOLVE
     def solve(self):
         self.build()
@@ -467,9 +639,13 @@ class Assigner:
             proto = self.model.Proto()
             print(f"{self.label}: solving the channel assignment, {len(self.decompositions)} nets, "
                   f"{len(proto.variables)} variables, {len(proto.constraints)} constraints", flush=True)
-            start = time.monotonic()
+            start, used = time.monotonic(), time.process_time()
             status = solver.Solve(self.model)
-            print(f"{self.label}: {solver.StatusName(status)} in {time.monotonic() - start:.1f} s", flush=True)
+            line = (f"{self.label}: {solver.StatusName(status)} in {time.monotonic() - start:.1f} s, "
+                    f"{time.process_time() - used:.1f} core-s")
+            if status == cp_model.FEASIBLE:
+                line += f", objective {solver.ObjectiveValue():g} against a bound of {solver.BestObjectiveBound():g}"
+            print(line, flush=True)
             if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
                 raise RouteError(f"the channel assignment has no solution ({solver.StatusName(status)}) "
                                  f"within {WORK_LIMIT:g} units of solver work")
@@ -497,13 +673,18 @@ class Assigner:
                 if not (solution.Value(first.literal) and solution.Value(second.literal)):
                     continue
                 moved = shift * (self.shifts.get(column, 0) - self.shifts.get(other, 0))
-                item = (push + moved, first.layer, f"{first.net} against {second.net}")
+                against = "the cell edge" if first is second else self.named(second)
+                item = (push + moved, first.layer, f"{self.named(first)} against {against}")
             if item[0] <= 0:
                 continue
             for gap in range(column, other):
                 if self.push.get(gap) and (gap not in found or item[0] > found[gap][0]):
                     found[gap] = item
         return [(gap, self.push[gap], found[gap][1], found[gap][2]) for gap in sorted(found)]
+
+    @staticmethod
+    def named(piece):
+        return f"{piece.net} landing" if piece.kind in ("landing", "stub") else piece.net
 
     def all_variables(self):
         return [self.model.GetIntVarFromProtoIndex(index) for index in range(len(self.model.Proto().variables))]
@@ -521,6 +702,7 @@ class Assigner:
                         wire.drops = set()
                         wire.tall = set()
                         wires.append(wire)
+        self.chosen = [landing for landing, literal in self.landing_vars if solver.Value(literal)]
         for wire, option, states in self.wire_vars:
             if wire not in wires:
                 continue

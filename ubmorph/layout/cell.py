@@ -22,9 +22,10 @@ class Layout:
     height: float
     shapes: list                      # compacted Shapes
     fixed: list                       # (layer, x0, y0, x1, y1) drawn after compaction
-    pins: dict                        # port -> list of (layer, x0, y0, x1, y1)
+    pins: dict                        # port -> list of (layer, x0, y0, x1, y1), drawn on the pin layers
     labels: list                      # (layer, text, x, y)
     report: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)     # signal port -> every li1 and met1 box of its net, for the LEF
 
 
 def snap(value, grid=0.005):
@@ -45,6 +46,7 @@ class Builder:
         self.step = rules.steps
         self.graph = Graph(rules.grid)
         self.count = 0
+        self.keepouts = []
         half = self.template["halves"][0]
         self.ndiff_edge = half["ndiff_edge"]
         self.pdiff_edge = half["pdiff_edge"]
@@ -164,16 +166,19 @@ class Builder:
                     terminal = Terminal(net, terminal.slot, "g", y - half, y + half, terminal.gate_rows)
                 fixed.append(terminal)
 
-        channel = Channel(self.template["tracks"], self.rule("li.3"),
-                          2 * (self.rule("ct.1") / 2 + self.rule("m1.4")) + self.rule("m1.2"),
-                          self.rule("li.1") / 2, self.li_low, self.li_high, 0.35,
-                          self.rule("licon.1") / 2 + self.rule("li.5"),
-                          metal_geometry(self.rules))
-        routing = self.assign(channel, slots, by_net, fixed)
+        routing = self.assign(self.make_channel(), slots, by_net, fixed)
         self.routing = routing
         self.contacts = contacts
         self.draw(slots, routing)
         return self.finish()
+
+    def make_channel(self, tracks=None):
+        """The template's channel, on its own tracks unless others are given."""
+        rule = self.rule
+        return Channel(self.template["tracks"] if tracks is None else tracks, rule("li.3"),
+                       2 * (rule("ct.1") / 2 + rule("m1.4")) + rule("m1.2"),
+                       rule("li.1") / 2, self.li_low, self.li_high, 0.35,
+                       rule("licon.1") / 2 + rule("li.5"), metal_geometry(self.rules))
 
     def gate_heights(self, slot_index):
         """Candidate heights of a gate's poly contact: the lowest and highest in its window, and where the
@@ -232,25 +237,18 @@ class Builder:
                     chain.append(Wire(f"{net}_{index}", net, members))
                 choices.append(chain)
             decompositions[net] = choices
-        geometry = Geometry(
-            li_space=rule("li.3"), m1_space=rule("m1.2"), li_half=rule("li.1") / 2,
-            pad_x_half=rule("ct.1") / 2 + rule("m1.5"),
-            pad_y_half=rule("ct.1") / 2 + rule("m1.4"),
-            tall_x_half=rule("ct.1") / 2 + rule("m1.4"), tall_y_half=rule("ct.1") / 2 + rule("m1.5"),
-            poly_pad_half=rule("licon.1") / 2 + rule("licon.8"),
-            poly_pad_y_half=rule("licon.1") / 2 + rule("licon.8a"), poly_space=rule("poly.2"),
-            via_half=rule("ct.1") / 2, via_space=rule("ct.2"),
-            pad_shift=rule("li.3") + rule("li.1") - (gate_half + rule("licon.11a") + rule("licon.1") / 2),
-            poly_half=gate_half,
-            rail_low=self.template["rail_met1"] / 2, rail_high=self.template["height"] - self.template["rail_met1"] / 2,
-            grid=self.rules.grid)
-        # trunks may also run at the poly contact heights, where they pass gates whose contacts sit at the
-        # other height and meet those of their own net
-        tracks = sorted(set(channel.tracks) | {height for values in heights.values() for height in values})
+        geometry = model_geometry(self.rules, self.template)
+        # li1 trunks may also run at the poly contact heights, where they pass gates whose contacts sit at the
+        # other height and meet those of their own net; met1 stays on the block's tracks
+        grid = set(channel.tracks)
+        tracks = sorted(grid | {height for values in heights.values() for height in values})
         channel = Channel(tracks, channel.spacing, channel.via_pad, channel.wire_half, channel.limit_low,
                           channel.limit_high, channel.max_jog, channel.pad_half, channel.metal)
         self.channel = channel
-        assigner = Assigner(channel, geometry, columns, heights, decompositions, rest, lone, label=self.name)
+        pins = [port for port in self.cell.inputs + self.cell.outputs if port not in SUPPLIES]
+        assigner = Assigner(channel, geometry, columns, heights, decompositions, rest, lone, label=self.name,
+                            pins=pins, landings=self.rules.landings(),
+                            metal_tracks=[index for index, y in enumerate(tracks) if y in grid])
         wires, chosen = assigner.solve()
         self.assigner = assigner
         self.pad_heights = chosen
@@ -335,6 +333,17 @@ class Builder:
                 reach[key] = (terminal.low, terminal.high)
                 gate_pads[key] = [snap((terminal.low + terminal.high) / 2)]
         self.stagger(routing, reach, gate_pads)
+
+        # a pin's li1 grows along its column to each of its landings
+        via = rule("ct.1") / 2
+        for landing in self.assigner.chosen:
+            slot, side, rows = landing.key
+            if side in ("n", "p"):
+                net, pieces, low, high = self.contacts[(slot, side)]
+                low, high = reach.get(landing.key, (low, high))
+            else:
+                low, high = reach[landing.key]
+            reach[landing.key] = (min(low, landing.y - via), max(high, landing.y + via))
 
         need = self.rules.to_steps(self.assigner.geo.pad_shift, "contact shift off the gate centre")
         self.pad_shift = {slot: way * need for slot, way in self.assigner.shifts.items() if way}
@@ -473,9 +482,40 @@ class Builder:
             graph.tie(pads[0].left, trunk.left, 0, "m1.1", f"trunk {wire.name} starts on its via")
             graph.tie(pads[-1].right, trunk.right, 0, "m1.1", f"trunk {wire.name} ends on its via")
 
+        self.landings()
         self.implant()
         self.npc_runs()
         self.spacing()
+
+    def landings(self):
+        """Each chosen landing as met1 keep-outs of its pin's net, the router's via pad and its stub, which
+        are never drawn: the spacing arcs keep other metal off them."""
+        graph = self.graph
+        rule = self.rule
+        pad_x, pad_y = rule("landing.pad_x"), rule("landing.pad_y")
+        via = rule("ct.1")
+        reach = self.step("landing.stub") + self.step("m1.1") // 2
+        self.keepouts = []
+        for landing in self.assigner.chosen:
+            y = landing.y
+            li = self.li1.get(landing.key)
+            if li is None or li.net != landing.net or not li.y0 <= y - via / 2 + 1e-9 <= y + via / 2 <= li.y1 + 1e-9:
+                raise CompactionError(f"landing of {landing.net} at slot {landing.column}, y {y:.3f} um, "
+                                      "has no li1 of its net under it")
+            overhang = self.rules.to_steps((pad_x - via) / 2, "landing pad past its via")
+            pad = self.shape(f"landing_{landing.net}", "met1", landing.net, y - pad_y / 2, y + pad_y / 2, li.span)
+            graph.tie(li.left, pad.left, -overhang, "landing.pad_x", "router's via pad on a pin")
+            graph.tie(li.right, pad.right, overhang, "landing.pad_x", "router's via pad on a pin")
+            stub = self.shape(f"landing_stub_{landing.net}", "met1", landing.net, y - rule("m1.1") / 2,
+                              y + rule("m1.1") / 2, li.span)
+            centre = self.step("ct.1") // 2
+            if landing.way > 0:
+                graph.tie(li.left, stub.left, centre, "landing.stub", "router's stub east of its via")
+                graph.tie(stub.left, stub.right, reach, "landing.stub", "router's stub east of its via")
+            else:
+                graph.tie(stub.right, li.right, centre, "landing.stub", "router's stub west of its via")
+                graph.tie(stub.left, stub.right, reach, "landing.stub", "router's stub west of its via")
+            self.keepouts += [pad, stub]
 
     def pad(self, number, poly, net, key, pads, reach):
         graph = self.graph
@@ -561,6 +601,8 @@ class Builder:
         return round(gap / self.rules.grid)
 
     def spacing(self):
+        # landings of one pin are alternatives, so they keep no spacing from each other
+        kept = {shape.name for shape in self.keepouts}
         shapes = list(self.graph.shapes.values())
         by_layer = {}
         for shape in shapes:
@@ -572,7 +614,7 @@ class Builder:
                 group = [shape for shape in group if shape.name not in self.npc_merged]
             for first in group:
                 for second in group:
-                    if first is second:
+                    if first is second or (first.net == second.net and first.name in kept and second.name in kept):
                         continue
                     gap = self.y_gap(first, second)
                     if gap >= distance:
@@ -710,12 +752,34 @@ class Builder:
             margin = (self.step(SPACING[shape.layer]) + 1) // 2
             graph.arc(LEFT, shape.left, margin, "boundary", f"{shape.layer} half spacing to the cell edge")
             graph.arc(shape.right, RIGHT, margin, "boundary", f"{shape.layer} half spacing to the cell edge")
+        self.width_without_landings = graph.width_without([shape.name for shape in self.keepouts])
         raw = graph.solve()
         site = self.template["site_width"]
         width = round_up(raw, site)
         if self.psdm_right is not None:
             self.psdm_right.x1 = width
         return raw, width
+
+
+def model_geometry(rules, tpl):
+    """What the channel assignment needs of the rules, for one template."""
+    rule = rules.value
+    gate_half = min(device["min_l"] for device in rules.devices.values()) / 2
+    return Geometry(
+        li_space=rule("li.3"), m1_space=rule("m1.2"), li_half=rule("li.1") / 2,
+        pad_x_half=rule("ct.1") / 2 + rule("m1.5"),
+        pad_y_half=rule("ct.1") / 2 + rule("m1.4"),
+        tall_x_half=rule("ct.1") / 2 + rule("m1.4"), tall_y_half=rule("ct.1") / 2 + rule("m1.5"),
+        poly_pad_half=rule("licon.1") / 2 + rule("licon.8"),
+        poly_pad_y_half=rule("licon.1") / 2 + rule("licon.8a"), poly_space=rule("poly.2"),
+        via_half=rule("ct.1") / 2, via_space=rule("ct.2"),
+        pad_shift=rule("li.3") + rule("li.1") - (gate_half + rule("licon.11a") + rule("licon.1") / 2),
+        poly_half=gate_half,
+        rail_low=tpl["rail_met1"] / 2, rail_high=tpl["height"] - tpl["rail_met1"] / 2,
+        grid=rules.grid,
+        edge=rule("difftap.3") / 2 + rule("licon.5a") + rule("licon.1") / 2,
+        landing_x_half=rule("landing.pad_x") / 2, landing_y_half=rule("landing.pad_y") / 2,
+        landing_stub=rule("landing.stub") + rule("m1.1") / 2, landing_stub_half=rule("m1.1") / 2)
 
 
 def metal_geometry(rules):
@@ -752,7 +816,9 @@ def build_layout(cell, rules, template="sh"):
     raw, width = builder.build()
 
     tpl = builder.template
-    shapes = [shape for shape in builder.graph.shapes.values() if shape.x1 > shape.x0 or shape.layer != "psdm"]
+    kept = {shape.name for shape in builder.keepouts}
+    shapes = [shape for shape in builder.graph.shapes.values()
+              if (shape.x1 > shape.x0 or shape.layer != "psdm") and shape.name not in kept]
     fixed = [shape for shape in template_shapes(tpl, width, rules) if shape[0] != "psdm"]
     for npc in builder.npc_boxes:
         box = [npc.x0, npc.y0, npc.x1, npc.y1]
@@ -768,6 +834,7 @@ def build_layout(cell, rules, template="sh"):
 
     pins = {}
     labels = []
+    nets = {}
     for port in cell.inputs + cell.outputs:
         candidates = [shape for shape in builder.pin_shapes.get(port, []) if shape.layer == "li1"]
         if not candidates:
@@ -775,6 +842,8 @@ def build_layout(cell, rules, template="sh"):
         best = max(candidates, key=lambda shape: ((shape.x1 - shape.x0) * (shape.y1 - shape.y0), -shape.x0))
         pins[port] = [("li1", best.x0, best.y0, best.x1, best.y1)]
         labels.append(("li1", port, snap((best.x0 + best.x1) / 2), snap((best.y0 + best.y1) / 2)))
+        nets[port] = sorted({(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1) for shape in shapes
+                             if shape.net == port and shape.layer in ("li1", "met1")})
     supply_pins(tpl, width, pins, labels)
     met1 = sum(shape.x1 - shape.x0 for shape in shapes if shape.layer == "met1" and shape.name.startswith("m1_"))
     report = {
@@ -790,10 +859,22 @@ def build_layout(cell, rules, template="sh"):
         "doglegs": builder.routing.doglegs,
         "critical": builder.graph.explain(),
         "single_height": builder.single_height,
-        "pushes": [f"slots {gap}-{gap + 1}: {steps * rules.grid:.3f} um, {layer} {about}"
+        "pushes": [f"{gap_name(gap, len(builder.placement.slots))}: {steps * rules.grid:.3f} um, {layer} {about}"
                    for gap, steps, layer, about in builder.assigner.pushes],
+        "landings": [(shape.net, round((shape.x0 + shape.x1) / 2, 3), round((shape.y0 + shape.y1) / 2, 3),
+                      "east" if stub.x1 > shape.x1 else "west")
+                     for shape, stub in zip(builder.keepouts[::2], builder.keepouts[1::2])],
+        "width_without_landings": builder.width_without_landings,
     }
-    return Layout(builder.name, tpl, width, tpl["height"], shapes, fixed, pins, labels, report)
+    return Layout(builder.name, tpl, width, tpl["height"], shapes, fixed, pins, labels, report, nets)
+
+
+def gap_name(gap, count):
+    if gap < 0:
+        return "left edge"
+    if gap >= count - 1:
+        return "right edge"
+    return f"slots {gap}-{gap + 1}"
 
 
 def template_shapes(tpl, width, rules):

@@ -93,17 +93,35 @@ class Graph:
     def um(self, steps):
         return round(steps * self.grid, 4)
 
-    def solve(self):
+    def network(self, without=()):
+        """The arcs as a networkx graph of negated steps, leaving out the shapes named in without."""
+        left_out = {name + end for name in without for end in (".l", ".r")}
         graph = nx.DiGraph()
         graph.add_node(LEFT)
         graph.add_node(RIGHT)
         for shape in self.shapes.values():
+            if shape.name in without:
+                continue
             graph.add_edge(LEFT, shape.left, weight=0, rule="boundary", about="")
             graph.add_edge(shape.right, RIGHT, weight=0, rule="boundary", about="")
         for arc in self.arcs:
+            if arc.tail in left_out or arc.head in left_out:
+                continue
             old = graph.get_edge_data(arc.tail, arc.head)
             if old is None or -old["weight"] < arc.steps:
                 graph.add_edge(arc.tail, arc.head, weight=-arc.steps, rule=arc.rule, about=arc.about)
+        return graph
+
+    def positions_without(self, names):
+        """Every node's x in um as the graph would place it without the named shapes; shapes keep theirs."""
+        distances = nx.single_source_bellman_ford_path_length(self.network(set(names)), LEFT)
+        return {node: self.um(-value) for node, value in distances.items()}
+
+    def width_without(self, names):
+        return self.positions_without(names)[RIGHT]
+
+    def solve(self):
+        graph = self.network()
 
         # longest path as shortest path over negated steps; a positive cycle is a set of rules that cannot all hold
         try:

@@ -13,7 +13,8 @@ def lef_text(layout, cell, site):
     margin = layout.template["well_margin"]
     nwell = [("nwell", -margin, y0, layout.width + margin, y1) for y0, y1 in layout.template["nwell"]]
     for port in cell.ports:
-        boxes = layout.pins.get(port, [])
+        # a signal pin holds its whole net, so that a block router may land anywhere on it
+        boxes = layout.nets.get(port) or layout.pins.get(port, [])
         if port in ("VGND", "VPWR"):
             use, direction = ("GROUND" if port == "VGND" else "POWER"), "INOUT"
         elif port in ("VNB", "VPB"):
@@ -35,8 +36,8 @@ def lef_text(layout, cell, site):
                 lines += [_rect(box) for box in chosen]
         lines += ["    END", f"  END {port}"]
 
-    # everything drawn on li1 and met1 that no pin covers
-    pinned = {box for boxes in layout.pins.values() for box in boxes}
+    # everything drawn on li1 and met1 that no pin holds
+    pinned = {box for boxes in (*layout.pins.values(), *layout.nets.values()) for box in boxes}
     obstruction = {"li1": [], "met1": []}
     for shape in layout.shapes:
         if shape.layer in obstruction:

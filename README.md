@@ -18,10 +18,11 @@ The ubm_dh logic cells come with the retargeter.
 | python3.11 with venv | the ubmorph package and its tests |
 | make, patch | the build, and the planted faults that signoff applies |
 | iverilog, yosys | signoff's checks of the Verilog models and Liberty |
+| openroad | the pin-access check (pin access and detailed routing of every logic cell beside kit cells) |
 | signoff | the project's sign-off, with Magic, Netgen, KLayout and ngspice under it |
 | sky130A | the kit, under $PDK_ROOT |
 
-`signoff` is a tool that the project needs but does not install. It is on PATH on the project's machines, as are the kit and the EDA tools. `make` installs gdstk, networkx, OR-Tools and pytest from PyPI into .venv. OR-Tools is pinned (9.15.6755) because the channel assignment's answer is repeatable only within one release.
+`signoff` is a tool that the project needs but does not install. It is on PATH on the project's machines, as are the kit, OpenROAD and the other EDA tools. `make` installs gdstk, networkx, OR-Tools and pytest from PyPI into .venv. OR-Tools is pinned (9.15.6755) because the channel assignment's answer is repeatable only within one release.
 
 The sign-off limits (signoff/ubmorph.limits.toml) are locked. The locked copy lives in the shared folder beside the project (../shared/lock), and `signoff run` compares our copy with it as its first check. When the lock changes, copy it in with `rsync -rl --exclude pending ../shared/lock/ .` from the project root.
 
@@ -31,7 +32,7 @@ On a fresh machine, two commands do everything:
 
 ```sh
 make          # creates .venv and builds every cell and view into build/ (about 3 minutes)
-make check    # unit tests, rebuild, our kit-rule check, then signoff run signoff/ubmorph.toml (about 4.5 minutes)
+make check    # unit tests, rebuild, our kit-rule and pin-access checks, then signoff run signoff/ubmorph.toml
 ```
 
 The times are from one run of both commands on this machine (8 cores), on a fresh clone with an empty HOME: 176 s and 272 s. Most of the first `make` is the channel assignment of fa_cx_1, which solves for about two minutes on one thread. The build prints one line when a solve starts (cell, nets, model size) and one when it ends (status, seconds), and afterwards reads the solution from ~/.cache/ubmorph (or $UBMORPH_CACHE), so later builds take seconds. `make check` prints the time of each of its parts.
@@ -45,6 +46,7 @@ The tool runs from the venv, from the project root:
 .venv/bin/python -m ubmorph build tap_1 --templates dh # one cell, ubm_dh
 .venv/bin/python -m ubmorph build fa_cx_1 --explain    # with the reasons for its width
 .venv/bin/python -m ubmorph kitrules build/gds/*.gds   # the kit rules that signoff's decks do not code
+.venv/bin/python -m ubmorph pinaccess build/lef/*.lef  # OpenROAD's pin access on every logic cell
 .venv/bin/python -m ubmorph views                      # copy built LEF, CDL and Verilog into lef/, cdl/, verilog/
 ```
 
@@ -73,6 +75,16 @@ The channel of a logic cell is routed by one constraint model (ubmorph/layout/as
 
 To see why a cell has its width, `--explain` prints the chain of rules along the critical path of the compaction, and for each gap between columns that the routing widens, the push and the pair of shapes that causes most of it.
 
+## Pins and pin access
+
+A block router reaches an li1 pin only through an up-via, the kit's L1M1_PR with its 0.29 by 0.23 um met1 pad, and OpenROAD keeps such a via only where the pad lies inside the cell and a met1 stub can leave it east or west along its track. The cells are drawn for that:
+
+- The LEF PIN of a signal port holds every li1 and met1 shape of its net, and OBS holds the rest of the cell's li1 and met1.
+- The cell's met1 tracks are the block's (y = 0.17 + 0.34k: 0.51 to 2.21 um in ubm_sh, and the mirror in the upper half of ubm_dh), so a trunk in the cell and a wire in the block share tracks in every flip.
+- The channel assignment keeps at least two landings free on every signal pin (`landings` under `[pins]` in the rule table). A landing is the via pad and its stub on one of the pin's tracks over the pin's own li1, which grows along its column to the track where it must. Other metal keeps m1.2 from it, landings of different pins included, and the compactor holds it open as a keep-out that is never drawn. The landing box is in the rule table (landing.pad_x, landing.pad_y, landing.stub), and `--explain` lists the landings and the width the cell would take without their keep-outs.
+
+`ubmorph pinaccess` checks the result with OpenROAD. It reads the kit's technology and cell LEFs and ours, places each logic cell between kit buffers in all four orientations (N and FN in an N row, FS and S in an FS row), connects every signal pin to a buffer, and runs pin access and detailed routing with `set_routing_layers -signal met1-met5`, as the kit's flows set it. It prints the access points of every pin and fails, naming the cell and pin, on DRT-0073, DRT-0085, any routing violation, or a pin with fewer than two access points. Its runs go to build/pinaccess/. `make check` runs it before signoff.
+
 ## Benches
 
 The adder bench (benches/adder56_sh.sp) puts ubm_sh__fa_cx_1 and the kit's fa_1 in one deck by the method of the lead paper, Section 4, and signoff runs it at both corners on the extracted netlists as the [[bench]] adder56_sh. The deck is written by `python -m ubmorph.study.adder deck sh` and must equal that output, which a unit test checks, and CI checks it once more from a plain (not editable) install of the package. After each run `python -m ubmorph.study.adder analyse` reads the waveforms and prints the delay, settling time, power, PDP, largest pulse on a steady output and wrong settled outputs of each adder, their ratios to fa_1, and the run's own time (sim_seconds). While working, `signoff sim signoff/ubmorph.toml adder56_sh` prints them without a whole sign-off. doc/cells/fa_cx.md gives the figures.
@@ -83,7 +95,7 @@ The adder bench (benches/adder56_sh.sp) puts ubm_sh__fa_cx_1 and the kit's fa_1 
 |---|---|
 | rules/ | sky130.toml, the rule table with both templates |
 | cells/ | the single-height cell sources |
-| ubmorph/ | the Python package (source reader, layout, writers, command line, the kit-rule check, and ubmorph/study for the benches' analysis) |
+| ubmorph/ | the Python package (source reader, layout, writers, command line, the kit-rule and pin-access checks, and ubmorph/study for the benches' analysis) |
 | benches/ | the generated bench decks |
 | lef/, cdl/, verilog/ | the committed views, named by full cell name |
 | signoff/ | ubmorph.toml, the locked ubmorph.limits.toml, and pending |

@@ -85,7 +85,7 @@ Three sizing changes were built and run through the bench on their extracted lay
 
 | change | PDP ratio tt | PDP ratio ss | settling ratio tt | settling ratio ss | width |
 |---|---|---|---|---|---|
-| none (the cell as committed) | 1.353 | 1.271 | 0.982 | 0.913 | 26 sites |
+| none (the 26-site cell of the dense-layout work) | 1.353 | 1.271 | 0.982 | 0.913 | 26 sites |
 | output inverters n 0.42 / p 0.64 | 1.341 | 1.281 | 0.987 | 0.933 | 27 sites |
 | p devices of modules 1, 2 and 3 and of the BB inverter at 0.42 um | 1.321 | 1.376 | 0.987 | 1.018 | 26 sites |
 | MN_CN at L = 0.30 um, to slow CN's fall against H | 1.346 | 1.269 | 0.972 | 0.905 | 27 sites |
@@ -122,38 +122,59 @@ These are the adder bench's figures on the extracted cell. fa_1 moves by at most
 
 The 30 devices sit in 15 gate columns, each an nfet under a pfet on one poly gate. Module 1 is one diffusion run in each row, so its four muxes share their data contacts, and H and HN each join their n and p devices in one column. Module 3 comes before module 2, and both keep the breaks that their p rows need. The inverters sit in pairs on a shared supply contact (AN and BN, CB and CN, SUM and COUT), and BB stands alone. There are six diffusion breaks in all.
 
-The channel is routed by one constraint model for the whole cell (the channel assignment, ubmorph/layout/assign.py). Each net is one trunk, a trunk per row joined by a third, or a trunk from each of its columns to the next. Each trunk takes a track and a layer. A met1 trunk reaches each branch through a via on the trunk, whose pad takes the 0.06 um of m1.5 in x (0.29 by 0.23 um) or in y (0.23 by 0.29 um), or drops to a via on the terminal's own strip or poly contact. Each poly contact takes one of four heights in its channel (the lowest and highest that the rules allow, the middle, and 0.48 um above the lowest), or of the lowest and highest where the channel is under channel.staggered, and sits on its gate or 0.13 um to either side. Shapes of different nets in one column must keep their spacing. Shapes in neighbouring columns may come closer than their spacing at the contacted pitch, and the model counts the push that the compactor would then give and takes the assignment with the least sum. Among assignments of equal width it takes the fewest met1 trunks, then the fewest drops and contacts off centre. Every spacing is measured along the diagonal, as both signoff decks measure it.
+The channel is routed by one constraint model for the whole cell (the channel assignment, ubmorph/layout/assign.py). Each net is one trunk, a trunk per row joined by a third, or a trunk from each of its columns to the next. Each trunk takes a track and a layer. met1 trunks run only on the block's met1 tracks (0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um), and li1 trunks may also run at the poly contact heights. A met1 trunk reaches each branch through a via on the trunk, whose pad takes the 0.06 um of m1.5 in x (0.29 by 0.23 um) or in y (0.23 by 0.29 um), or drops to a via on the terminal's own strip or poly contact. Each poly contact takes one of four heights in its channel (the lowest and highest that the rules allow, the middle, and 0.48 um above the lowest), or of the lowest and highest where the channel is under channel.staggered, and sits on its gate or 0.13 um to either side. Every signal pin keeps two landings free for a block router (below). Shapes of different nets in one column must keep their spacing. Shapes in neighbouring columns may come closer than their spacing at the contacted pitch, and the model counts the push that the compactor would then give and takes the assignment with the least sum. Among assignments of equal width it takes the fewest met1 trunks, then the fewest drops and contacts off centre and the least li1 grown to landings. Every spacing is measured along the diagonal, as both signoff decks measure it.
 
 | figure | ubm_sh__fa_cx_1 | kit fa_1 | kit fah_1 |
 |---|---|---|---|
-| width | 11.96 um (26 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
-| area | 32.53 um2 | 20.02 um2 | 33.78 um2 |
+| width | 12.88 um (28 sites) | 7.36 um (16 sites) | 12.42 um (27 sites) |
+| area | 35.03 um2 | 20.02 um2 | 33.78 um2 |
 | transistors | 30 | 28 | 32 |
-| met1 lines off the rails | 14 trunks, 53.44 um in all, 11 shapes once merged | 3 | 12 shapes |
-| li1 trunks | 5 | | |
-| mcon vias off the rails | 39 | 9 | 16 |
+| met1 trunks off the rails | 13, 52.17 um in all | 3 lines | 12 shapes |
+| li1 trunks | 4 | | |
+| mcon vias off the rails | 40 | 9 | 16 |
 
-Our figures come from `python -m ubmorph build fa_cx_1` on the commit that last changed this table, and the kit's met1 and mcon counts from reading its GDS (shapes that lie wholly between the rails). The kit's fa_1 carries A and B on two of its three met1 lines, with 9 vias. On the same commit the cell passed drc, lvs, pex, lef, abutment, logic and the four faults in `signoff run signoff/ubmorph.toml`, and the fill cells' LU.2 and LU.3 items passed beside it.
+Our figures come from `python -m ubmorph build fa_cx_1` on the commit that last changed this table, and the kit's met1 and mcon counts from reading its GDS (shapes that lie wholly between the rails). The kit's fa_1 carries A and B on two of its three met1 lines, with 9 vias. On the same commit the cell passed drc, lvs, pex, lef, abutment, logic and the faults in `signoff run signoff/ubmorph.toml`, and the pin-access check in all four orientations.
+
+### Pins and pin access
+
+The LEF PIN of each signal port holds every li1 and met1 shape of its net. The channel assignment keeps two landings free on each pin: a via pad of the kit's L1M1_PR on one of the block's tracks over the pin's own li1, with a stub leaving it east or west, which other metal must clear by m1.2. A's two landings lie on its own met1 trunk at 0.85 um. B is reached by no track in the channel, where the trunks of A and AN cross its column, so its li1 runs over its gate from 0.425 to 2.295 um and its landings are over the two diffusion rows (0.51 and 2.21 um). CIN's two landings are on neighbouring tracks of one column, which is allowed because a router takes one access point per pin.
+
+`python -m ubmorph pinaccess build/lef/*.lef` on the commit that last changed this table found these access points, with every pin routed and no violation in every orientation:
+
+| pin | N | FN | FS | S |
+|---|---|---|---|---|
+| A | 4 | 4 | 4 | 4 |
+| B | 2 | 2 | 2 | 2 |
+| CIN | 3 | 3 | 3 | 3 |
+| SUM | 4 | 4 | 4 | 4 |
+| COUT | 6 | 6 | 6 | 6 |
+
+The check took 8 s on 8 cores. Before this work the same check on the committed LEF, whose pins were the largest li1 piece of each net with the pin's own met1 in OBS, found no access point for A, B and SUM in any orientation, and 4 and 6 for CIN and COUT.
 
 ### Where the width goes
 
-Before rounding to sites the cell is 11.96 um, exactly 26 sites.
+Before rounding to sites the cell is 12.85 um, and 28 sites are 12.88 um.
 
 | part | um |
 |---|---|
 | 15 gate columns at the contacted pitch of 0.42 um, and both cell ends | 6.82 |
 | 6 diffusion breaks, 0.52 um each beyond a shared contact | 3.12 |
-| routing: pushes between shapes of different nets in neighbouring columns | 1.94 |
+| routing: pushes between shapes of different nets in neighbouring columns | 2.83 |
 | four diffusion ends whose contacts lack 0.06 um above and below (licon.5c in place of licon.5a) | 0.08 |
-| rounding to 26 sites | 0.00 |
+| rounding to 28 sites | 0.03 |
 
 The routing term is the channel assignment's own sum, and the compacted width agrees with it to the step. Of the routing term:
 
-- 0.78 um is li1 between a poly contact and a strip that reaches into the channel beside it, in 6 gaps at 0.13 um each.
-- 0.40 um is li1 of a poly contact against a supply strip along the diagonal: B and CN at their highest contact heights beside VPWR, and the two output inverters, whose 0.60 um channel keeps one contact height, beside VGND.
-- 0.76 um is met1, a via pad of a gate net beside a via pad of a diffusion net in the next column. Module 1 holds all of it but 0.005 um.
+- 1.22 um is li1: a poly contact beside a strip that reaches into the channel, B's li1 beside the VGND strip and BN's, and CIN's beside CN's.
+- 1.22 um is met1, a via pad of one net beside a via pad of another in the next column, in modules 1, 2 and 3.
+- 0.39 um is met1 between the landings of SUM and COUT at the right end, where the output inverters' 0.60 um channel already cost as much in li1.
 
-The build's solve proves this sum the least for this device order within its work limit of 100 units. `python -m ubmorph build fa_cx_1 --explain` prints the critical path and the largest push in each gap.
+`python -m ubmorph build fa_cx_1 --explain` prints the critical path, the largest push in each gap, the landings, and the width that the same routing would take without their keep-outs (12.85 um here, so no keep-out holds a column open in this solution).
+
+The cell is two sites over the 26 of the dense-layout work, for two reasons, each measured by a solve of its own:
+
+- The met1 tracks moved onto the block's grid. With no landings the cell is then 12.68 um (28 sites), where the old tracks gave 11.96 um. On a 0.34 um pitch two via pads (0.23 um tall) on neighbouring tracks are 0.11 um apart, under m1.2, so they cannot share a column and push 0.17 um across one. The old top tracks were 0.37 um apart, and the old solution ran A and HN at a poly contact height 0.325 um above H's track, which met1 may no longer use. Modules 1, 2 and 3 take the whole 0.72 um.
+- Two landings on every pin add 0.17 um, most of it for B.
 
 ### History of the width
 
@@ -171,15 +192,17 @@ The build's solve proves this sum the least for this device order within its wor
 | module 3 before module 2, CB and CN inverters after them (same solver settings) | 12.615 um before rounding |
 | the solve weighs width before every tie-breaker and uses linearization level 1, so it ends with a proof | 11.965 um before rounding |
 | a via on a trunk may take a tall pad | 11.96 um (26 sites) |
+| met1 tracks on the block's grid, met1 trunks on those tracks only (no landings) | 12.68 um before rounding |
+| two landings per signal pin | 12.85 um before rounding, 12.88 um (28 sites) |
 
 ### Still open
 
-The cell meets the 26 sites (11.96 um) that the dense-layout work asks for with no margin: one grid step more in any push takes it to 27. It is one site under the kit's fah_1, which has two transistors more, and four sites over the 22 that the work aims at.
+The cell is 28 sites, two over the 26 that the dense-layout work asks for, one over the kit's fah_1 (which has two transistors more) and 12 over fa_1.
 
 - Every TG mux joins its output in one column, so most gates have a strip crossing the channel on one side. A contact can move off its gate, away from the strip, only where a break or the cell edge lies beyond, because elsewhere it meets the next gate's poly. The placer does not choose device orientations, so a column whose n and p nets differ cannot be asked for where a crossing would cost width.
-- A search over 467 device orders with 4 to 8 breaks, run once with the channel assignment while the previous order was chosen (two contact heights per channel, work limits of 8 and 20 units), routed none with fewer than six breaks, and every one of the 30 six-break orders that routed keeps module 1 as one run and modules 2 and 3 as one block, as this order does. In one four-break order, where module 1 and the AN and BN inverters form one run, the model has no assignment for the seven nets A, AN, BB, BN, CB, H and HN, and it has one as soon as any of A, AN, BB, H or HN is left out. The model has no dogleg through a column that holds no terminal of the net.
-- Four breaks is the least for this netlist with every column on one gate net: a constraint model of the two rows' Euler paths, run once for this change and not kept, finds no order with three. In the 30 four-break orders it listed, module 1 forms one run with the BB and BN inverters and modules 2 and 3 form another. Six of those four-break orders, two five-break orders that keep modules 2 and 3 as one run, and two six-break orders with module 1 in one run with the BB and BN inverters have no channel assignment in the model as it stood before tall pads; each proof took under a minute. In all of them a column inside a run carries one net from the n row to the p row (BN, BB or CN), and every net that passes that column must take met1.
-- With the earlier order the model's least sum is 12.12 um, with tall pads as well.
+- Changes tried on the model with the grid tracks, each solved to a proof: li1 trunks also at the old track heights gave 12.825 um, and the grid heights as extra poly contact heights 12.85 um. Neither saves a site, so neither is kept.
+- A search over 467 device orders with 4 to 8 breaks, run once with the channel assignment before the grid tracks (two contact heights per channel, work limits of 8 and 20 units), routed none with fewer than six breaks, and every one of the 30 six-break orders that routed keeps module 1 as one run and modules 2 and 3 as one block, as this order does. Four breaks is the least for this netlist with every column on one gate net (a constraint model of the two rows' Euler paths, run once and not kept, finds no order with three). In the four-break orders that the model could not route before the grid tracks, a column inside a run carries one net from the n row to the p row (BN, BB or CN), and every net that passes that column must take met1.
+- The model's cell ends assume licon.5a at the end contact (0.26 um from the edge to the contact centre), while the right end of fa_cx_1 takes licon.5c (0.28 um). A landing's push against a cell edge is then overstated by up to 0.02 um, which never narrows a cell wrongly.
 
 ## Double height
 
