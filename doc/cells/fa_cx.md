@@ -92,6 +92,20 @@ Three sizing changes were built and run through the bench on their extracted lay
 
 Sizing moves the adder's own power by under 4 %. The gap to fa_1 is the number of nodes that switch: seven inverters and the two select nets H and HN, each with its diffusion and wiring. Closing it needs a circuit with fewer switching nodes inside the paper's class, which is not tried yet.
 
+### Figures on the 28-site layout
+
+Pin access (below, under Layout in ubm_sh) took the cell from 26 to 28 sites. The CI run of the commit that added it gave these figures from the same bench, at both corners:
+
+| figure | fa_cx_1 tt | ratio tt | fa_cx_1 ss | ratio ss |
+|---|---|---|---|---|
+| delay (ps) | 626.8 | 0.987 | 1008.4 | 0.922 |
+| settling time (ps) | 629.3 | 0.991 | 1013.5 | 0.926 |
+| power, adder and buffers (uW) | 40.75 | 1.398 | 32.47 | 1.414 |
+| PDP (fJ) | 25.54 | 1.379 | 32.74 | 1.304 |
+| wrong settled outputs | 0 | | 0 | |
+
+fa_1's figures are those of the table above. The settling row still holds, by 1 % at tt, and the PDP row moved from 1.353 to 1.379 at tt. A first solve with landings that did not yet let one pin's two landings share a column gave a 29-site cell whose settling time was 1.033 times fa_1's at tt, so the routing around the pins matters to the delay as well as to the width.
+
 ### Leakage
 
 A one-off run, not committed, held each extracted cell in all 8 input states by operating point, with the decks' model lines and gmin and abstol at 1e-15, and read the current from each cell's own supply (VPWR and VPB joined).
