@@ -182,7 +182,7 @@ The design review of the architecture lists four findings on the adder bench ste
      - high
      - The paper's delay stays the reported figure; the binding row is the settling time, to the last 50 % crossing of either output, changing or not.
      - tests/test_adder_bench.py (a pulse on a steady output that ends after the changing edge sets the settling time), and the spec row adder_sh_settle.
-     - Covered now. The row holds at both corners (0.982 at tt, 0.913 at ss).
+     - Covered now. The row holds at both corners (0.700 at tt, 0.644 at ss, in the sign-off run of the commit that sized the B path of fa_cx_1).
    * - BR-2
      - Rows "fa_cx_1 no worse than fa_1" would bind ubm_dh too, whose pull-ups are sized for sleep leakage, so it would fail by design.
      - high
@@ -199,8 +199,8 @@ The design review of the architecture lists four findings on the adder bench ste
      - Step 2 had no exit: the schematic beat fa_1, and extraction took the first landing to 1.06 times fa_1's delay and 1.58 times its PDP, so the gap was mostly wiring, which a circuit change cannot recover.
      - medium
      - Step 2 is judged on the dense layout; unmet rows stay pending with their attempts, and retargeting starts once the bench exists.
-     - The bench's rows after the dense-layout work: delay 0.974 and 0.906 times fa_1's, PDP 1.353 and 1.271 times (tt, ss).
-     - Open. The PDP row ubmorph:spec:adder_sh_pdp is on signoff/pending with its figures.
+     - The bench's rows after the PDP step, which sized the B path of fa_cx_1: delay 0.700 and 0.644 times fa_1's, PDP 0.980 and 0.910 times (tt, ss).
+     - Covered now. The PDP row holds at both corners and has left signoff/pending. The width (28 sites against 26) and the worst-state leakage of that step stay there with their figures.
 
 Third review
 ------------

@@ -1,7 +1,7 @@
 import pytest
 
 from ubmorph.study import adder
-from ubmorph.study.adder import BenchError, figures, read_waves, report
+from ubmorph.study.adder import BenchError, Figures, figures, ratios, read_waves, report
 
 VDD = 1.8
 NS = 1e-9
@@ -100,6 +100,30 @@ def test_pulse_on_a_steady_output_sets_the_settling_time():
     assert abs(result.pulse - 1.2) <= 1e-9
     # past 0.9 V from 0.1 + 0.1 * 0.9 / 1.2 = 0.175 ns to 0.475 ns after the input
     assert abs(result.pulse_width - 300e-12) <= 1e-12
+
+
+def adder_figures(delay=600e-12, power=40e-6, pulse=1.0):
+    return Figures(delay, "", delay, "", power, pulse, 100e-12, "", 0)
+
+
+@pytest.mark.parametrize("ours, kit, expected", [
+    (1.068, 1.117, "0.9561"),      # 1.068 / 1.117, read by hand: under the kit's, the stretch row holds
+    (1.117, 1.068, "1.0459"),      # the same two the other way round
+])
+def test_pulse_ratio_in_both_orders(ours, kit, expected):
+    lines = ratios(adder_figures(pulse=ours), adder_figures(pulse=kit))
+    assert f"pulse_ratio = {expected}" in lines
+
+
+def test_ratios_against_hand_figures():
+    # 445 ps and 40.8 uW against 635.4 ps and 29.16 uW: delay 0.7003, power 1.3992, PDP 0.9799
+    lines = ratios(adder_figures(445e-12, 40.8e-6), adder_figures(635.4e-12, 29.16e-6))
+    assert {"delay_ratio = 0.7003", "power_ratio = 1.3992", "pdp_ratio = 0.9799"} <= set(lines)
+
+
+def test_kit_without_a_pulse_fails():
+    with pytest.raises(BenchError, match="pulse ratio is undefined"):
+        ratios(adder_figures(), adder_figures(pulse=0.0))
 
 
 def test_wrong_settled_output_is_counted():

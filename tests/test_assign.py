@@ -143,8 +143,11 @@ def test_pushes_add_up_to_the_compacted_width(rules, monkeypatch):
     ends = 2 * (rules.value("difftap.3") / 2 + rules.value("licon.5a") + rules.value("licon.1") / 2)
     nominal = max(assigner.columns.values()) - min(assigner.columns.values()) + ends
     pushed = sum(assigner.push.values()) * rules.grid
+    # the model's ends take licon.5a; a diffusion end on the critical path that takes licon.5c adds the rest
+    short = sum(rules.value("licon.5c") - rules.value("licon.5a")
+                for tail, head, steps, rule, about in builder.graph.critical if rule == "licon.5c")
     assert pushed > 1.0
-    assert abs(raw - nominal - pushed) <= 0.1
+    assert abs(raw - nominal - pushed - short) <= rules.grid + 1e-9
     assert sum(steps for gap, steps, layer, about in assigner.pushes) == sum(assigner.push.values())
 
 
@@ -287,6 +290,70 @@ def test_one_via_of_one_net(rules, nets, status):
         assigner.piece(0, "mcon", 1.0, 1.0 + 2 * half, half, net, literal, "via")
     assigner.same_column()
     assert status_with(model, [first, second]) == status
+
+
+# OPPOSITE NETS
+
+def test_near_tracks_at_the_pitch_and_one_step_past():
+    pairs = assign.near_tracks([0.51, 0.85, 1.195], 0.34)
+    assert (0, 1) in pairs and (1, 0) in pairs          # 0.34 apart, at the limit
+    assert (1, 2) not in pairs and (2, 1) not in pairs  # 0.345 apart, one 5 nm step past it
+    assert (2, 2) in pairs                              # one track, on two layers
+
+
+def coupled_model(overlaps):
+    """A bare assigner whose trunk P sits on the track at 0.85 um and whose trunks Q0 and Q1, both opposite
+    to P, take the tracks at 0.51 (beside P) and 1.53 um (two tracks away) in some order. Q0 and Q1 overlap P
+    by the given lengths."""
+    model = cp_model.CpModel()
+    self = assign.Assigner.__new__(assign.Assigner)
+    self.model = model
+    self.channel = SimpleNamespace(tracks=[0.51, 0.85, 1.19, 1.53])
+    self.geo = SimpleNamespace(grid=0.005)
+    self.near = 0.34
+    self.opposite = {frozenset(("P", "Q0")), frozenset(("P", "Q1"))}
+    self.columns = {0: 0.0, 1: overlaps[0], 2: overlaps[0] + overlaps[1]}
+    self.side_by_side = []
+
+    def trunk(net, span):
+        tracks = [model.NewBoolVar(f"{net}_t{index}") for index in range(4)]
+        model.AddExactlyOne(tracks)
+        return SimpleNamespace(net=net, name=net, span=span, _tracks=tracks)
+    p, q0, q1 = trunk("P", (0, 2)), trunk("Q0", (0, 1)), trunk("Q1", (1, 2))
+    self.trunks = [p, q0, q1]
+    model.Add(p._tracks[1] == 1)
+    for trunk_ in (q0, q1):
+        model.Add(trunk_._tracks[0] + trunk_._tracks[3] == 1)
+    model.Add(q0._tracks[0] + q1._tracks[0] == 1)
+    model.Minimize(sum(self.couplings()))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    assert solver.Solve(model) == cp_model.OPTIMAL
+    beside = next(trunk_.net for trunk_ in (q0, q1) if solver.Value(trunk_._tracks[0]))
+    return beside, solver.ObjectiveValue()
+
+
+@pytest.mark.parametrize("overlaps, beside, cost", [
+    ((1.0, 3.0), "Q0", 200),     # Q0 overlaps P by 1.0 um (200 steps) and Q1 by 3.0 um: Q0 goes beside P
+    ((3.0, 1.0), "Q1", 200),     # the same lengths the other way round: Q1 goes beside P
+])
+def test_the_shorter_overlap_goes_beside_in_both_orders(overlaps, beside, cost):
+    assert coupled_model(overlaps) == (beside, cost)
+
+
+def test_opposite_nets_apart_in_a_built_cell(rules, tmp_path):
+    text = (CASES / "good_cycle.toml").read_text() + '\n[routing]\nopposite = [["X", "Y"]]\n'
+    path = tmp_path / "cycle_opposite.toml"
+    path.write_text(text)
+    builder = Builder(load_source(path, rules), rules)
+    builder.build()
+    assert builder.assigner.near == rules.template("ubm_sh")["met1_grid"]["pitch"]
+    wires = [wire for wire in builder.routing.wires if wire.net in ("X", "Y")]
+    tracks = builder.channel.tracks
+    beside = [(a.net, b.net) for a in wires for b in wires if a.net < b.net
+              and abs(tracks[a.track] - tracks[b.track]) <= builder.assigner.near + 1e-9
+              and max(a.span[0], b.span[0]) < min(a.span[1], b.span[1])]
+    assert [(a, b) for a, b, *_ in builder.assigner.coupled] == beside
 
 
 # NO SOLUTION

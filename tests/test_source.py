@@ -67,6 +67,45 @@ def test_other_faults_refused(rules, tmp_path, old, new, where, detail):
     assert detail in message
 
 
+ROUTING = 'p = ["MP1"]\n'
+
+
+@pytest.mark.parametrize("routing, detail", [
+    ('[routing]\nopposite = [["A", "Y"], ["A", "AX"]]', "AX is not a net of the cell"),
+    ('[routing]\nopposite = [["A", "VGND"]]', "VGND is a supply"),
+    ('[routing]\nopposite = [["A", "A"]]', "A is paired with itself"),
+    ('[routing]\nopposite = [["A", "Y"], ["Y", "A"]]', "Y and A are listed twice"),
+    ('[routing]\nopposite = [["A", "Y", "A"]]', "is not a pair of nets"),
+    ('[routing]\nopposite = ["A", "Y"]', "is not a pair of nets"),
+    ('[routing]\nopposite = "A Y"', "must be a list of net pairs"),
+    ('[routing]\napart = [["A", "Y"]]', "unknown key"),
+    ('[routing]\n', "missing key"),
+])
+def test_bad_routing_refused(rules, tmp_path, routing, detail):
+    path = variant(tmp_path, ROUTING, ROUTING + "\n" + routing + "\n")
+    message = refusal(path, rules)
+    assert message.startswith(f"{path}: routing")
+    assert detail in message
+
+
+def test_routing_not_a_table_refused(rules, tmp_path):
+    path = variant(tmp_path, 'kind = "logic"\n', 'kind = "logic"\nrouting = 3\n')
+    message = refusal(path, rules)
+    assert message.startswith(f"{path}: routing: ")
+    assert "must be a table" in message
+
+
+def test_opposite_pairs_read(rules, tmp_path):
+    path = variant(tmp_path, ROUTING, ROUTING + '\n[routing]\nopposite = [["Y", "A"]]\n')
+    assert load_source(path, rules).opposite == [("Y", "A")]
+    assert load_source(CASES / "good_inv.toml", rules).opposite == []
+
+
+def test_full_adder_lists_its_opposite_nets(rules):
+    cell = load_source(ROOT / "cells" / "fa_cx_1.toml", rules)
+    assert ("H", "HN") in cell.opposite and ("BN", "BB") in cell.opposite
+
+
 def test_stack_net_clash_refused(rules, tmp_path):
     path = variant(tmp_path, 'd = "Y"', 'd = "MN1_s"')
     text = path.read_text().replace('Y = "~A"', 'MN1_s = "~A"').replace('outputs = ["Y"]', 'outputs = ["MN1_s"]')

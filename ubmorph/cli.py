@@ -85,6 +85,10 @@ def build(arguments):
                       f"{without:.3f} um ({math.ceil(round(without / site, 6))} sites) against {report['raw_width']:.3f} um")
                 for net, x, y, way in report["landings"]:
                     print(f"    {net:6s} x {x:6.3f}  y {y:5.3f}  stub {way}")
+            if arguments.explain and report.get("side_by_side") is not None:
+                print(f"  opposite nets on neighbouring tracks: {len(report['side_by_side'])}")
+                for line in report["side_by_side"]:
+                    print("    " + line)
             if arguments.explain and report["single_height"]:
                 print("  poly contacts:")
                 for line in report["single_height"]:

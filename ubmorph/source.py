@@ -16,7 +16,7 @@ WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 LITERAL = re.compile(r"\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+")
 TOML_PLACE = re.compile(r"\s*\(at line (\d+), column \d+\)|\s*\(at end of document\)")
 
-LOGIC_KEYS = {"kind", "about", "ports", "function", "device", "placement"}
+LOGIC_KEYS = {"kind", "about", "ports", "function", "device", "placement", "routing"}
 SPACER_KEYS = {"kind", "about", "sites", "ports", "tap"}
 DEVICE_KEYS = {"name", "type", "d", "g", "s", "b", *TEMPLATES}
 SIZE_KEYS = {"w", "l", "nf", "stack"}
@@ -71,6 +71,7 @@ class Cell:
     function: dict = field(default_factory=dict)
     devices: list = field(default_factory=list)
     placement: dict = field(default_factory=dict)
+    opposite: list = field(default_factory=list)       # pairs of nets that switch in opposite directions
     taps: list = field(default_factory=list)
     sites: int = 0
     listed_ports: list = field(default_factory=list)   # tap and fill cells
@@ -251,6 +252,7 @@ class Reader:
         self.read_devices(table, cell)
         self.read_placement(table, cell)
         self.check_nets(cell)
+        self.read_routing(table, cell)
 
     def read_ports(self, table, cell):
         ports = self.table(self.need(table, "ports", ""), "ports")
@@ -367,6 +369,36 @@ class Reader:
         for device in cell.devices:
             if device.name not in placed:
                 self.fail(f"device.{device.name}", "never placed")
+
+    def read_routing(self, table, cell):
+        """[routing] opposite: pairs of nets that switch in opposite directions, which the channel
+        assignment keeps off neighbouring tracks."""
+        if "routing" not in table:
+            return
+        routing = self.table(table["routing"], "routing")
+        self.unknown(routing, {"opposite"}, "routing.")
+        pairs = self.need(routing, "opposite", "routing.")
+        where = "routing.opposite"
+        if not isinstance(pairs, list):
+            self.fail(where, "must be a list of net pairs")
+        nets = cell.nets()
+        seen = set()
+        for pair in pairs:
+            if not isinstance(pair, list) or len(pair) != 2:
+                self.fail(where, f"{pair!r} is not a pair of nets")
+            for net in pair:
+                self.name(net, where)
+                if net in SUPPLIES:
+                    self.fail(where, f"{net} is a supply")
+                if net not in nets:
+                    self.fail(where, f"{net} is not a net of the cell")
+            if pair[0] == pair[1]:
+                self.fail(where, f"{pair[0]} is paired with itself")
+            key = frozenset(pair)
+            if key in seen:
+                self.fail(where, f"{pair[0]} and {pair[1]} are listed twice")
+            seen.add(key)
+            cell.opposite.append(tuple(pair))
 
     # CONNECTIVITY
 

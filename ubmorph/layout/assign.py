@@ -20,6 +20,7 @@ PUSH_WEIGHT = 2000
 MET1_WEIGHT = 30
 MOVE_WEIGHT = 10
 GROWTH_STEPS = 10
+COUPLE_WEIGHT = 1        # per 5 nm that trunks of two opposite nets run side by side
 
 
 class Stored:
@@ -126,6 +127,12 @@ class Geometry:
     landing_stub_half: float = 0.0
 
 
+def near_tracks(tracks, near):
+    """Every ordered pair of track indices whose heights lie at most near apart, each track with itself."""
+    return [(first, second) for first, y in enumerate(tracks) for second, z in enumerate(tracks)
+            if abs(y - z) <= near + 1e-9]
+
+
 class Assigner:
     """The channel of one cell as a constraint model, solved at once for every net.
 
@@ -139,12 +146,14 @@ class Assigner:
     """
 
     def __init__(self, channel, geometry, columns, heights, decompositions, fixed, lone, label="cell",
-                 pins=(), landings=0, metal_tracks=None):
+                 pins=(), landings=0, metal_tracks=None, opposite=(), near=0.0):
         """channel: a route.Channel for branch and drop shapes; columns: centre x of every slot;
         heights: gate slot -> candidate poly contact heights; decompositions: net -> list of wire lists;
         fixed: terminals that need no trunk (strips to the rails); lone: lone gate terminals; pins: the
         signal ports, each of which keeps landings free; metal_tracks: indices of the tracks on the block's
-        met1 grid, the only ones that take met1 trunks and landings (every track where not given)."""
+        met1 grid, the only ones that take met1 trunks and landings (every track where not given); opposite:
+        pairs of nets that switch in opposite directions, whose trunks the objective keeps further apart in y
+        than near wherever their spans overlap."""
         self.channel = channel
         self.geo = geometry
         self.columns = columns
@@ -163,6 +172,9 @@ class Assigner:
         self.trunks = []
         self.landing_vars = []
         self.growth = []                 # objective terms of li1 grown to landings
+        self.opposite = {frozenset(pair) for pair in opposite}
+        self.near = near
+        self.side_by_side = []           # (first trunk, second trunk, overlap in um, literal)
 
     def steps(self, value):
         return round(value / self.geo.grid)
@@ -257,7 +269,8 @@ class Assigner:
         self.same_track()
         self.same_column()
         objective.extend(self.neighbours())
-        # tie-breakers: fewer met1 trunks and drops
+        # tie-breakers: opposite nets apart, then fewer met1 trunks and drops
+        objective.extend(self.couplings())
         for wire, option, states in self.wire_vars:
             objective.append(MET1_WEIGHT * wire._met1)
             for terminal, choices in states:
@@ -458,6 +471,29 @@ class Assigner:
                     above = model.NewBoolVar("above")
                     model.Add(y_first >= y_second + apart[layer]).OnlyEnforceIf([above, on_first[layer], on_second[layer]])
                     model.Add(y_second >= y_first + apart[layer]).OnlyEnforceIf([above.Not(), on_first[layer], on_second[layer]])
+
+    def couplings(self):
+        """Objective terms for trunks of two opposite nets on tracks no further apart than near, on either
+        layer, weighted by the length over which their spans overlap: their coupling capacitance counts
+        twice against both nets when they switch."""
+        model = self.model
+        close = near_tracks(self.channel.tracks, self.near)
+        terms = []
+        for index, first in enumerate(self.trunks):
+            for second in self.trunks[index + 1:]:
+                if frozenset((first.net, second.net)) not in self.opposite or first.net == second.net:
+                    continue
+                start = max(first.span[0], second.span[0])
+                stop = min(first.span[1], second.span[1])
+                if stop <= start:
+                    continue
+                overlap = self.columns[stop] - self.columns[start]
+                literal = model.NewBoolVar(f"near_{first.name}_{second.name}")
+                for a, b in close:
+                    model.AddBoolOr([first._tracks[a].Not(), second._tracks[b].Not(), literal])
+                terms.append(COUPLE_WEIGHT * self.steps(overlap) * literal)
+                self.side_by_side.append((first, second, round(overlap, 4), literal))
+        return terms
 
     def same_column(self):
         model = self.model
@@ -703,6 +739,12 @@ class Assigner:
                         wire.tall = set()
                         wires.append(wire)
         self.chosen = [landing for landing, literal in self.landing_vars if solver.Value(literal)]
+        tracks = self.channel.tracks
+        chosen = {id(wire) for wire in wires}
+        self.coupled = [(first.net, second.net, first.layer, second.layer, overlap)
+                        for first, second, overlap, literal in self.side_by_side
+                        if id(first) in chosen and id(second) in chosen
+                        and abs(tracks[first.track] - tracks[second.track]) <= self.near + 1e-9]
         for wire, option, states in self.wire_vars:
             if wire not in wires:
                 continue

@@ -248,7 +248,8 @@ class Builder:
         pins = [port for port in self.cell.inputs + self.cell.outputs if port not in SUPPLIES]
         assigner = Assigner(channel, geometry, columns, heights, decompositions, rest, lone, label=self.name,
                             pins=pins, landings=self.rules.landings(),
-                            metal_tracks=[index for index, y in enumerate(tracks) if y in grid])
+                            metal_tracks=[index for index, y in enumerate(tracks) if y in grid],
+                            opposite=self.cell.opposite, near=self.template["met1_grid"]["pitch"])
         wires, chosen = assigner.solve()
         self.assigner = assigner
         self.pad_heights = chosen
@@ -380,6 +381,10 @@ class Builder:
             shared = transistors["n"].gate == transistors["p"].gate
             n_top = self.ndiff_edge + transistors["n"].w
             p_bottom = self.pdiff_edge - transistors["p"].w
+            if shared and abs(transistors["n"].l - transistors["p"].l) > 1e-9:
+                raise CompactionError(f"gate column {number}: {transistors['n'].name} has L {transistors['n'].l:g} um "
+                                      f"and {transistors['p'].name} {transistors['p'].l:g} um, but the gate they share "
+                                      "is one poly of one length")
             if shared:
                 key = (number, "g", ("n", "p"))
                 pads = gate_pads[key]
@@ -865,6 +870,8 @@ def build_layout(cell, rules, template="sh"):
                       "east" if stub.x1 > shape.x1 else "west")
                      for shape, stub in zip(builder.keepouts[::2], builder.keepouts[1::2])],
         "width_without_landings": builder.width_without_landings,
+        "side_by_side": [f"{a} on {la} beside {b} on {lb} over {overlap:.2f} um"
+                         for a, b, la, lb, overlap in builder.assigner.coupled],
     }
     return Layout(builder.name, tpl, width, tpl["height"], shapes, fixed, pins, labels, report, nets)
 

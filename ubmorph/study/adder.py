@@ -298,12 +298,19 @@ def report(waves, vdd, template="sh"):
                   f"{tag}_pulse_v = {result.pulse:.3f}",
                   f"{tag}_pulse_ps = {result.pulse_width * 1e12:.1f}",
                   f"{tag}_wrong = {result.wrong}"]
-    ours, kit = results["cx"], results["fa"]
-    lines += [f"delay_ratio = {ours.delay / kit.delay:.4f}",
-              f"settle_ratio = {ours.settle / kit.settle:.4f}",
-              f"power_ratio = {ours.power / kit.power:.4f}",
-              f"pdp_ratio = {ours.pdp / kit.pdp:.4f}"]
-    return lines
+    return lines + ratios(results["cx"], results["fa"])
+
+
+def ratios(ours, kit):
+    """Our adder's figures over the kit's, each as 'name = number'. The pulse ratio compares the largest
+    excursions of a steady output; a kit adder without one leaves it undefined, which is an error."""
+    if kit.pulse <= 0:
+        raise BenchError("the kit's adder has no pulse on a steady output, so the pulse ratio is undefined")
+    return [f"delay_ratio = {ours.delay / kit.delay:.4f}",
+            f"settle_ratio = {ours.settle / kit.settle:.4f}",
+            f"power_ratio = {ours.power / kit.power:.4f}",
+            f"pdp_ratio = {ours.pdp / kit.pdp:.4f}",
+            f"pulse_ratio = {ours.pulse / kit.pulse:.4f}"]
 
 
 def main(argv=None):

@@ -71,7 +71,7 @@ doc/sources.md says more about both.
 
 ## Channel assignment
 
-The channel of a logic cell is routed by one constraint model (ubmorph/layout/assign.py, solved with OR-Tools CP-SAT). Every net picks how it splits into trunks, every trunk a track and a layer, every met1 trunk a via on each branch (with a wide or a tall pad) or a drop to a via on the terminal's own strip or pad, and every poly contact a height and a place on or beside its gate. Shapes of different nets in one column must keep their spacing, and the model takes the choice with the least sum of the pushes that shapes in neighbouring columns would give the compactor, then the fewest met1 trunks, drops and contacts off centre. The solve runs on one thread with a fixed seed and a fixed amount of solver work, so it gives the same answer on every run of the same OR-Tools release. A solution is kept by the hash of the model, so only a changed cell is solved again. fa_cx_1's solve ends with a proof that no assignment in the model is narrower.
+The channel of a logic cell is routed by one constraint model (ubmorph/layout/assign.py, solved with OR-Tools CP-SAT). Every net picks how it splits into trunks, every trunk a track and a layer, every met1 trunk a via on each branch (with a wide or a tall pad) or a drop to a via on the terminal's own strip or pad, and every poly contact a height and a place on or beside its gate. Shapes of different nets in one column must keep their spacing, and the model takes the choice with the least sum of the pushes that shapes in neighbouring columns would give the compactor. Among choices of equal width it keeps apart the nets that a cell source lists as switching in opposite directions (`[routing] opposite`, such as an inverter's input and output): two trunks of such a pair on tracks no more than one met1 pitch (0.34 um) apart, on either layer, cost the length over which they run side by side. Then it takes the fewest met1 trunks, drops and contacts off centre. `--explain` lists the opposite nets that still run side by side. The solve runs on one thread with a fixed seed and a fixed amount of solver work, so it gives the same answer on every run of the same OR-Tools release. A solution is kept by the hash of the model, so only a changed cell is solved again. fa_cx_1's solve ends with a proof that no assignment in the model is narrower.
 
 To see why a cell has its width, `--explain` prints the chain of rules along the critical path of the compaction, and for each gap between columns that the routing widens, the push and the pair of shapes that causes most of it.
 
@@ -87,7 +87,7 @@ A block router reaches an li1 pin only through an up-via, the kit's L1M1_PR with
 
 ## Benches
 
-The adder bench (benches/adder56_sh.sp) puts ubm_sh__fa_cx_1 and the kit's fa_1 in one deck by the method of the lead paper, Section 4, and signoff runs it at both corners on the extracted netlists as the [[bench]] adder56_sh. The deck is written by `python -m ubmorph.study.adder deck sh` and must equal that output, which a unit test checks, and CI checks it once more from a plain (not editable) install of the package. After each run `python -m ubmorph.study.adder analyse` reads the waveforms and prints the delay, settling time, power, PDP, largest pulse on a steady output and wrong settled outputs of each adder, their ratios to fa_1, and the run's own time (sim_seconds). While working, `signoff sim signoff/ubmorph.toml adder56_sh` prints them without a whole sign-off. doc/cells/fa_cx.md gives the figures.
+The adder bench (benches/adder56_sh.sp) puts ubm_sh__fa_cx_1 and the kit's fa_1 in one deck by the method of the lead paper, Section 4, and signoff runs it at both corners on the extracted netlists as the [[bench]] adder56_sh. The deck is written by `python -m ubmorph.study.adder deck sh` and must equal that output, which a unit test checks, and CI checks it once more from a plain (not editable) install of the package. After each run `python -m ubmorph.study.adder analyse` reads the waveforms and prints the delay, settling time, power, PDP, largest pulse on a steady output and wrong settled outputs of each adder, their ratios to fa_1 (the pulse too), and the run's own time (sim_seconds). While working, `signoff sim signoff/ubmorph.toml adder56_sh` prints them without a whole sign-off. doc/cells/fa_cx.md gives the figures.
 
 ## Layout of the tree
 
