@@ -107,7 +107,7 @@ def adder_figures(delay=600e-12, power=40e-6, pulse=1.0):
 
 
 @pytest.mark.parametrize("ours, kit, expected", [
-    (1.068, 1.117, "0.9561"),      # 1.068 / 1.117, read by hand: under the kit's, the stretch row holds
+    (1.068, 1.117, "0.9561"),      # 1.068 / 1.117 = 0.95613, under the kit's: the stretch row holds
     (1.117, 1.068, "1.0459"),      # the same two the other way round
 ])
 def test_pulse_ratio_in_both_orders(ours, kit, expected):

@@ -481,7 +481,7 @@ class Assigner:
         terms = []
         for index, first in enumerate(self.trunks):
             for second in self.trunks[index + 1:]:
-                if frozenset((first.net, second.net)) not in self.opposite or first.net == second.net:
+                if frozenset((first.net, second.net)) not in self.opposite:
                     continue
                 start = max(first.span[0], second.span[0])
                 stop = min(first.span[1], second.span[1])

@@ -35,7 +35,7 @@ make          # creates .venv and builds every cell and view into build/
 make check    # unit tests, rebuild, our kit-rule and pin-access checks, then signoff run signoff/ubmorph.toml
 ```
 
-On this machine (8 cores), in the CI run of a fresh clone with an empty HOME at the commit that added pin access, `make` took about 67 s (30 s to create .venv and 37 s to build) and `make check` 252 s. Most of the build is the channel assignment of fa_cx_1, which solves for about 31 s on one thread. The build prints one line when a solve starts (cell, nets, model size) and one when it ends (status, seconds, core-seconds), and afterwards reads the solution from ~/.cache/ubmorph (or $UBMORPH_CACHE), so later builds take seconds. `make check` prints the time of each of its parts.
+On this machine (8 cores), in the CI run of a fresh clone with an empty HOME at the commit that sized the B path of fa_cx_1, `make` took about 102 s (44 s to create .venv and 58 s to build) and `make check` 381 s. Most of the build is the channel assignment of fa_cx_1, which solves for about 50 s on one thread. The build prints one line when a solve starts (cell, nets, model size) and one when it ends (status, seconds, core-seconds), and afterwards reads the solution from ~/.cache/ubmorph (or $UBMORPH_CACHE), so later builds take seconds. `make check` prints the time of each of its parts.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Today `make check` ends with `SIGNOFF OPEN` and exit status 0. This is the expected result while the library is incomplete: every check that fails has a row in signoff/pending with the reason it is still open, and that file also holds a `library:` row for every cell, study and fault of the plan that is not built yet. CI prints the file at the end of every run. A failing check without a row gives `SIGNOFF FAIL` and exit status 1.
 

@@ -69,7 +69,7 @@ benches/adder56_sh.sp follows the method of the paper's Section 4. It is written
 
 ### Figures
 
-From `signoff run signoff/ubmorph.toml` on the commit that sized the B path (the layout described under Layout in ubm_sh, 28 sites). The states are read A B CIN, and ss_100C_1v60 runs at 1.6 V. The split of the power between the adder and its buffers was read from the same run's waveforms.
+From `signoff run signoff/ubmorph.toml` on the commit that sized the B path (the layout described under Layout in ubm_sh, 28 sites), run locally and again by .ci/run on a fresh clone, which gave the same figures. The states are read A B CIN, and ss_100C_1v60 runs at 1.6 V. The split of the power between the adder and its buffers was read from the same run's waveforms.
 
 | figure | fa_cx_1 tt | fa_1 tt | ratio tt | fa_cx_1 ss | fa_1 ss | ratio ss |
 |---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ From `signoff run signoff/ubmorph.toml` on the commit that sized the B path (the
 | largest pulse on a steady output | 1.068 V, 131 ps | 1.117 V, 149 ps | 0.957 | 0.879 V, 139 ps | 1.049 V, 298 ps | 0.838 |
 | wrong settled outputs | 0 | 0 | | 0 | 0 | |
 
-At tt the delay is set by 111 to 100 on COUT, and the next arcs (110 to 100 and 011 to 001 on COUT) are within 11 ps of it. fa_1's is set by 101 to 001 on SUM. The ngspice run took 40.4 s at tt and 37.6 s at ss inside the whole sign-off run, against budgets of 60 and 120 s.
+At tt the delay is set by 111 to 100 on COUT, and the next arcs (110 to 100 and 011 to 001 on COUT) are within 11 ps of it. fa_1's is set by 101 to 001 on SUM. In the CI run the ngspice runs took 32.6 s at tt and 32.8 s at ss inside the whole sign-off run, against budgets of 60 and 120 s.
 
 The settling and PDP rows hold at both corners, and the stretch row on the pulse (no higher than fa_1's) holds too. The PDP stretch row (0.7 times fa_1) does not. The power is 1.40 times fa_1's, as before the PDP step, and the PDP comes down through the delay alone.
 
@@ -105,6 +105,7 @@ Each change below was built, extracted by signoff and run through adder56_sh at 
 
 - With BN and BB at n 0.65 / p 1.0 in front of module 1, where the trunks of A, AN, BN and BB all cross, the 0.60 um channel of those columns left the channel assignment without a solution, with or without landings.
 - The opposite-net term left the layout as it was. H and HN ran beside each other on neighbouring tracks over about 3 um, and no assignment of the same width separated them. With module 3 on AN the solution changed, and no opposite pair runs on neighbouring tracks in the kept cell.
+- In the extracted netlists (the sum of each net's wire capacitances, at tt) the kept cell has 20.56 fF of wiring against 20.85 fF before the PDP step. H went from 2.75 to 2.43 fF, HN from 2.17 to 1.53 fF and BN from 2.95 to 2.39 fF, while AN, which now reaches module 3, went from 2.07 to 2.78 fF and BB from 2.32 to 2.68 fF. The coupling of H to HN fell from 0.63 to 0.20 fF and that of H to BN from 0.66 to 0.11 fF, and the coupling of H to BB rose from 0.14 to 0.30 fF.
 - Listing H and HN as opposite to BN and BB as well (each pair switches in opposite directions in half the states) gave the same width and the same PDP, and H still runs beside BB, so the source lists only the pairs that always switch in opposite directions.
 
 ### Leakage and the PDP
