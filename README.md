@@ -9,7 +9,7 @@ We build two libraries from the same sources. ubm_sh uses a single-height templa
 | ubm_sh | the full adder ubm_sh__fa_cx_1 (doc/cells/fa_cx.md), the tap ubm_sh__tap_1, the fillers ubm_sh__fill_1, fill_2, fill_4 and fill_8 |
 | ubm_dh | the tap ubm_dh__tap_1 (a p-tap at each VGND rail and one n-tap across the middle n-well), the fillers ubm_dh__fill_1 to fill_8, and the site LEF lef/ubm_dh_site.lef, read after the kit's technology LEF |
 
-The ubm_dh logic cells come with the retargeter.
+The ubm_dh logic cells come with the retargeter. The cells are checked at tt_025C_1v80 and ss_100C_1v60 only, with inputs driven to the rails by static CMOS cells.
 
 ## Prerequisites
 

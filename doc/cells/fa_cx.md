@@ -27,7 +27,7 @@ Every TG data input is an inverter output (AN, BN, BB, CN or CB), and H and HN d
 The paper gives its module 1 only in Figure 3, which our text copy does not carry, so we do not compare it device by device. Section 2 asks that module 1 produce H and H' simultaneously, because they select the output multiplexers, and those select lines must also swing fully to turn the TGs on and off. We chose two TG multiplexers for these reasons:
 
 - A TG passes both rails, so H and HN reach VGND and VPWR without a feedback pair. A cross-coupled restoring pair must be ratioed against the pass devices, and that ratio moves with corner and supply.
-- Every cell input lands on gates only. A drives the AN inverter and the select gates of module 1, and B and CIN each drive one inverter. The pin load is gate capacitance only, no input current flows through the cell to another pin, and both outputs are static inverters. The cell therefore behaves as an ordinary NLDM cell. A module 1 that passed B itself through a TG would load the driving cell with diffusion and with whatever the TG reaches.
+- Every cell input lands on gates only. A drives the AN inverter and the select gates of module 1, and B and CIN each drive one inverter. The pin load is gate capacitance only, no input current flows through the cell to another pin, and both outputs are static inverters. The cell therefore loads its drivers as an ordinary NLDM cell does. A module 1 that passed B itself through a TG would load the driving cell with diffusion and with whatever the TG reaches.
 - The price is transistors. Module 1 is 8 TG devices plus the 6 devices of the AN, BN and BB inverters, 14 in all. The whole cell has 30 devices against 28 in the kit's sky130_fd_sc_hd__fa_1, and 18.3 um of total gate width against 13.4 um.
 
 Pin loads are light, which helps the carry chain. Gate width on A is 3.18 um, on B 1.65 um and on CIN 1.06 um, against 3.36, 3.36 and 2.52 um on fa_1.
@@ -162,6 +162,8 @@ When B and CIN change together, CN reaches modules 2 and 3 before H does, and th
 - 010 to 001 gives a pulse on COUT, which also stays low, of 0.924 V for 51 ps at tt (0.623 V at ss, which never crosses 50 %).
 
 These are the adder bench's figures on the extracted cell. fa_1 moves by at most 3 mV on the same two transitions, and its largest pulse anywhere in the bench is 1.117 V for 149 ps at tt and 1.049 V for 298 ps at ss, so fa_cx_1's largest pulse is now under fa_1's at both corners. Before the B path was sized the same two pulses reached the far rail (1.815 V for 375 ps and 1.808 V for 398 ps at tt), because H arrived later. The pulses end before fa_cx_1's worst changing edge, so they do not set its settling time, and the settled values are correct. They must be kept in mind if SUM or COUT ever reaches a clock, a reset or an asynchronous input. In a ripple chain CIN normally arrives well after A and B, and the pulse does not occur.
+
+AN is both a select of module 1 and a data input of module 3. While A is between the rails, H and HN can both be high, and module 3 then ties AN to CN. This can hold AN low and keep the old COUT (B = 0, CIN = 1) or SUM (B = 1, CIN = 1) after A has fallen. With the kit's sf devices at -40 C, a fall of A within the kit's max_transition was seen to leave COUT wrong, with A at VGND, in some mismatch samples. The cell is checked at tt_025C_1v80 and ss_100C_1v60 only.
 
 ## Layout in ubm_sh
 
